@@ -1,0 +1,23 @@
+Jial dropout at 5 mA
+.param vref=1.2 iload=5m ccol=0
+.include spice/jial_erramp.spice
+.include spice/jial_core.spice
+.include spice/jial_ldo.spice
+
+* SUPPLY AND REFERENCE
+vsup vsrc 0 {vdd}
+rsup vsrc vin 1
+vrefsrc vrsrc 0 {vref}
+rref vrsrc vref 1k
+
+* REGULATOR AND LOAD
+xdut vin 0 vref vout jial_ldo
+iload vout 0 5m
+ccol vout 0 {ccol}
+
+.control
+save v(vout) v(vin)
+dc vsup 3.3 2.6 -0.005
+wrdata dropout.txt v(vout) v(vin)
+.endc
+.end

@@ -1,0 +1,23 @@
+Jial load regulation
+.param vref=1.2 iload=50u ccol=0
+.include spice/jial_erramp.spice
+.include spice/jial_core.spice
+.include spice/jial_ldo.spice
+
+* SUPPLY AND REFERENCE
+vsup vsrc 0 {vdd}
+rsup vsrc vin 1
+vrefsrc vrsrc 0 {vref}
+rref vrsrc vref 1k
+
+* REGULATOR AND LOAD
+xdut vin 0 vref vout jial_ldo
+iload vout 0 {iload}
+ccol vout 0 {ccol}
+
+.control
+save v(vout)
+dc iload 50u 5m 50u
+wrdata load.txt v(vout)
+.endc
+.end

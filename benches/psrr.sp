@@ -1,0 +1,23 @@
+Jial supply rejection
+.param vref=1.2 iload=5m ccol=0
+.include spice/jial_erramp.spice
+.include spice/jial_core.spice
+.include spice/jial_ldo.spice
+
+* SUPPLY AND REFERENCE
+vsup vsrc 0 dc {vdd} ac 1
+rsup vsrc vin 1
+vrefsrc vrsrc 0 {vref}
+rref vrsrc vref 1k
+
+* REGULATOR AND LOAD
+xdut vin 0 vref vout jial_ldo
+iload vout 0 {iload}
+ccol vout 0 {ccol}
+
+.control
+save v(vout)
+ac dec 20 10 10meg
+wrdata psrr.txt v(vout)
+.endc
+.end

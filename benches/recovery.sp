@@ -1,0 +1,24 @@
+Jial recovery from dropout at 5 mA
+.param vref=1.2 iload=5m ccol=0
+.include spice/jial_erramp.spice
+.include spice/jial_core.spice
+.include spice/jial_ldo.spice
+
+* SUPPLY AND REFERENCE
+* VIN sits at 2.6 V, in dropout, then steps to 3.0 V at 20 us with a 1 us edge
+vsup vsrc 0 pwl(0 2.6 20u 2.6 21u 3.0)
+rsup vsrc vin 1
+vrefsrc vrsrc 0 {vref}
+rref vrsrc vref 1k
+
+* REGULATOR AND LOAD
+xdut vin 0 vref vout jial_ldo
+iload vout 0 {iload}
+ccol vout 0 {ccol}
+
+.control
+save v(vout)
+tran 50n 100u
+wrdata recovery.txt v(vout)
+.endc
+.end

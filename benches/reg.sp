@@ -1,0 +1,28 @@
+Jial regulation at one load
+.param vref=1.2 iload=50u ccol=0
+.include spice/jial_erramp.spice
+.include spice/jial_core.spice
+.include spice/jial_ldo.spice
+
+* SUPPLY AND REFERENCE
+vsup vsrc 0 {vdd}
+rsup vsrc vin 1
+vrefsrc vrsrc 0 {vref}
+rref vrsrc vref 1k
+
+* REGULATOR AND LOAD
+xdut vin 0 vref vout jial_ldo
+iload vout 0 {iload}
+ccol vout 0 {ccol}
+
+.control
+op
+echo "vout_v = $&v(vout)"
+let tail = v(xdut.xcore.xerramp.xota.tail)
+echo "ota_tail_vds_v = $&tail"
+let headroom = v(vin) - v(vout) - @n.xdut.xpass.xmp.nsg13_hv_pmos[vdss]
+echo "pass_headroom_v = $&headroom"
+let ibias = 1e6 * @n.xdut.xcore.xbias.xmn1.nsg13_hv_nmos[ids]
+echo "ibias_ua = $&ibias"
+.endc
+.end

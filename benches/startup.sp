@@ -1,0 +1,36 @@
+Jial start-up, from a supply ramp and from the zero-current state
+.param vref=1.2 iload=50u ccol=0
+.include spice/jial_erramp.spice
+.include spice/jial_core.spice
+.include spice/jial_ldo.spice
+
+* RAMP START
+* VIN and VREF rise from 0 in 10 us; the load is a resistor drawing iload at 2.496 V
+vsup vsrc 0 pwl(0 0 10u {vdd})
+rsup vsrc vin 1
+vrefsrc vrsrc 0 pwl(0 0 10u {vref})
+rref vrsrc vref 1k
+xdut vin 0 vref vout jial_ldo
+rload vout 0 {2.496 / iload}
+ccol vout 0 {ccol}
+
+* ZERO-CURRENT START
+* VIN is steady from t = 0 and the reference's gate lines are held off for the operating point,
+* so only the start-up circuit can bring the reference on.
+vsupz vsrcz 0 {vdd}
+rsupz vsrcz vinz 1
+vrefz vrsrcz 0 {vref}
+rrefz vrsrcz vrefz 1k
+xzero vinz 0 vrefz voutz jial_ldo
+rloadz voutz 0 {2.496 / iload}
+ccolz voutz 0 {ccol}
+.ic v(xzero.xcore.xbias.nref)=0 v(xzero.xcore.xbias.pmir)={vdd}
+.ic v(xzero.xcore.nb)=0 v(xzero.xcore.pb)={vdd}
+
+.control
+save v(vout) @n.xdut.xcore.xbias.xmn1.nsg13_hv_nmos[ids] @n.xzero.xcore.xbias.xmn1.nsg13_hv_nmos[ids]
+tran 50n 100u
+wrdata startup.txt v(vout) @n.xdut.xcore.xbias.xmn1.nsg13_hv_nmos[ids]
+wrdata zero.txt @n.xzero.xcore.xbias.xmn1.nsg13_hv_nmos[ids]
+.endc
+.end

@@ -1,0 +1,14 @@
+* Jial regulator
+.subckt jial_ldo VIN VSS VREF VOUT
+
+xcore VIN VSS FB VREF GATE jial_core
+xpass VIN VOUT GATE jial_pass
+xdivider VOUT FB VSS jial_divider
+xcout VOUT VSS jial_cout
+
+* WIRE LOADS
+* GATE runs along the 960 um pass device, FB from the divider to the core
+cw_gate GATE VSS 150f
+cw_fb FB VSS 40f
+cw_vref VREF VSS 40f
+.ends
