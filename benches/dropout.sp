@@ -17,7 +17,7 @@ ccol vout 0 {ccol}
 
 .control
 save v(vout) v(vin)
-dc vsup 3.3 2.6 -0.005
+dc vsup 3.3 2.3 -0.002
 wrdata dropout.txt v(vout) v(vin)
 .endc
 .end

@@ -27,6 +27,10 @@ ccolz voutz 0 {ccol}
 .ic v(xzero.xcore.xbias.nref)=0 v(xzero.xcore.xbias.pmir)={vdd}
 .ic v(xzero.xcore.nb)=0 v(xzero.xcore.pb)={vdd}
 
+* With the reference held off, the zero-state copy's amplifier nodes float at the operating point,
+* which then fails to converge. 1 TOhm to ground on every node gives them a value and draws pA.
+.option rshunt=1e12
+
 .control
 save v(vout) @n.xdut.xcore.xbias.xmn1.nsg13_hv_nmos[ids] @n.xzero.xcore.xbias.xmn1.nsg13_hv_nmos[ids]
 tran 50n 100u

@@ -10,8 +10,8 @@ BOTTOM_UNITS = 25         # FB to VSS, gain 52/25 = 2.08
 UNIT = "w=14u l=24u"      # 336 um2 a unit, 2.36 kOhm
 
 # OUTPUT CAPACITOR
-CAP_UNITS = 36
-CAP_UNIT = "w=74.5u l=74.5u"   # 8.34 pF a unit, 300 pF in all
+CAP_UNITS = 40
+CAP_UNIT = "w=70.7u l=70.7u"   # 7.51 pF a unit, under the 8 pF cell limit
 
 
 def chain(prefix, count, start, end):
@@ -41,7 +41,7 @@ def capacitor():
     ]
     for index in range(1, CAP_UNITS + 1):
         lines.append(f"C{index} cmim {CAP_UNIT} P=VOUT M=VSS")
-    lines[2] += " ; units under 75 um a side"
+    lines[2] += " ; units under 75 um a side and 8 pF"
     return "\n".join(lines) + "\n"
 
 

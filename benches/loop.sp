@@ -1,0 +1,38 @@
+Jial loop gain with a Tian probe
+.param vref=1.2 iload=50u ccol=0
+.include spice/jial_erramp.spice
+.include spice/jial_core.spice
+
+* SUPPLY AND REFERENCE
+vsup vsrc 0 {vdd}
+rsup vsrc vin 1
+vrefsrc vrsrc 0 {vref}
+rref vrsrc vref 1k
+
+* REGULATOR, OPENED AT THE TOP OF THE DIVIDER
+* The blocks and wire loads are those of jial_ldo, with the probe between VOUT and the divider,
+* through which every global feedback path runs.
+xcore vin 0 fb vref gate jial_core
+xpass vin vout gate jial_pass
+xdivider vfbtop fb 0 jial_divider
+xcout vout 0 jial_cout
+cw_gate gate 0 150f
+cw_fb fb 0 40f
+cw_vref vref 0 40f
+iload vout 0 {iload}
+ccol vout 0 {ccol}
+
+* TIAN PROBE
+vprobe vout vfbtop dc 0 ac 1
+iprobe 0 vout dc 0 ac 0
+
+.control
+save v(vout) i(vprobe)
+ac dec 40 1 1g
+set tianrun1 = $curplot
+alter @vprobe[acmag] = 0
+alter @iprobe[acmag] = 1
+ac dec 40 1 1g
+wrdata tian.txt {$tianrun1}.v(vout) {$tianrun1}.i(vprobe) v(vout) i(vprobe)
+.endc
+.end
