@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 
 .PRECIOUS: cells/%.sch
 
-.PHONY: all netlists test signoff tt clean
+.PHONY: all deps netlists test signoff tt crossings clean
 all: netlists
 
 netlists: $(NETLISTS)
@@ -24,14 +24,22 @@ build/%.spice: cells/%.sch
 	    -o $(CURDIR)/build -N $*.spice $< > build/$*.xschem.log 2>&1 || (cat build/$*.xschem.log; exit 1)
 	@grep -q '^\.subckt $* ' $@ || (echo "no .subckt $* in $@"; exit 1)
 
-test: netlists
+# NumPy for the measurement code, pytest for its tests
+deps:
+	@$(PYTHON) -c 'import numpy, pytest' 2> /dev/null || \
+	    $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+
+test: deps netlists
 	$(PYTHON) -m pytest -q tests
 
-tt: netlists
+tt: deps netlists
 	signoff sim signoff/jial.toml reg --corner tt
 
-signoff: netlists
+signoff: deps netlists
 	signoff run signoff/jial.toml
 
 clean:
 	rm -rf build
+
+crossings: deps netlists
+	benches/crossings.sh

@@ -1,0 +1,21 @@
+#!/usr/bin/env bash
+# Runs the short benches at the crossings of benches/crossings.toml and gathers every figure,
+# met or not, into doc/crossings.csv.
+set -u
+cd "$(dirname "$0")/.."
+
+corners=$(sed -n 's/^name = "\([a-z_]*\)"$/\1/p' benches/crossings.toml | grep -v '^jial')
+benches="reg loop startup recovery erramp psrr"
+out=doc/crossings.csv
+echo "row,where,value,unit,netlist" > "$out"
+status=0
+for corner in $corners; do
+    for bench in $benches; do
+        log="build/crossings/$corner.$bench.log"
+        mkdir -p build/crossings
+        signoff sim benches/crossings.toml "$bench" --corner "$corner" > "$log" 2>&1 || status=1
+        tail -n +2 "build/signoff/jial-crossings.sim.$bench/spec/values.csv" >> "$out" || status=1
+        grep -E "^row .*(missed|not measured)" "$log"
+    done
+done
+exit $status

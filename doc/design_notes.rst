@@ -1,0 +1,72 @@
+Design notes
+============
+
+Each design failure met while building the regulator, with its cause and its fix.
+Figures come from the schematic (``signoff sim`` or ``signoff run`` on
+``signoff/jial.toml``) unless a note says otherwise.
+
+Compound zero above its budget
+------------------------------
+
+The first injector had 270 kOhm (rhigh 0.5 um by 100 um) between its sources, which put
+the compound zero at 20.4 kHz at tt against the 16.7 kHz budget (a sixth of the 100 kHz
+crossover). The injector's transconductance was about 6 uS. We lengthened the resistor to
+150 um (400 kOhm), which gives about 4.5 uS and a zero of 14 kHz at tt, 9.7 kHz at slow and
+22 kHz at fast. The phase margin at 50 uA rose by about 3 deg.
+
+Offset of a degenerated OpAmp pair
+----------------------------------
+
+The plan lowered the OpAmp's first-stage gm by degenerating its input pair with rhigh. Worked
+through, the resistor mismatch adds I*R times its spread to the offset: for the gm the plan
+asked for, 0.5 V across resistors of 0.6% spread gives about 3 mV, which alone breaks the 2 mV
+row. An NMOS pair with that drop would also leave its tail under 0.2 V at ss -20 C. We kept
+the OpAmp pair undegenerated and PMOS (no body effect, 4.5 mV um against 7 mV um), loaded it
+with a long, low-gm/ID NMOS mirror, and put the degeneration in the injector instead, where
+no DC current flows through the resistor at balance. The 40-sample offset sigma is 0.81 mV.
+
+Devices beyond the kit's cell limits
+------------------------------------
+
+The first OpAmp load used l=32u and the first output capacitor used 74.5 um units (8.34 pF),
+with C_M as one 80 um unit (9.6 pF). The kit's cells stop at l=10u for hv MOS and at 8 pF for
+cap_cmim, so none of these could have been drawn. The loads are now three series devices of
+l=10u, the output capacitor 40 units of 70.7 um (7.5 pF) and C_M two units of 57 um.
+
+In the bias, a single always-on pull-up of w=0.3u l=200u and an MN2 of 160 fingers hit the
+same limits. The pull-up is eight series devices of l=10u (0.24 to 0.46 uA over the corners)
+and MN2 is two instances of 80 fingers.
+
+Start-up kick too strong
+------------------------
+
+A kick device of w=1u l=1u pulled 100 uA out of the mirror line in the zero-state start, 25
+times the branch current. At w=0.3u l=10u the peak stays under 2.7 times the final current
+at every corner and the reference settles within 1.3 us.
+
+Dropout sweep too short
+-----------------------
+
+The dropout deck first swept VIN from 3.3 V down to 2.6 V, as the plan's port table gives.
+The output still held 2.496 V at 2.6 V, so no 1% point existed and the bench printed nothing.
+The 960 um pass device has about 10 Ohm of on-resistance at 5 mA with the gate pulled low.
+The sweep now reaches 2.3 V, and the dropout at slow is 48 mV.
+
+Zero-state start did not converge
+---------------------------------
+
+In the start-up bench, the copy of the regulator that starts from the zero-current state has
+its reference gate lines held off by ``.ic`` for the operating point. With no bias, the
+amplifier's inner nodes have no DC path, and at tt with 50 uA and 100 pF the operating point
+failed (gmin and source stepping both gave up). The deck now sets ``rshunt=1e12``, which ties
+every node to ground through 1 TOhm. That draws picoamperes, far below the 1 uA row, and the
+planted start-up fault still leaves the reference dead.
+
+Start-up overshoot
+------------------
+
+During the 10 us ramp the output runs up to 130 mV above 2.496 V at tt, 50 uA and 100 pF,
+against the own stretch target of 125 mV. The gate must rise with VIN at about 0.33 V/us while
+the OTA can only drive 10 uA into Cc and the gate capacitance, and the OpAmp, saturated during
+the ramp, holds its bounded 2 uA against the OTA until it recovers. The overshoot is printed
+as a stretch row and listed in ``signoff/pending``.

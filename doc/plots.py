@@ -1,0 +1,81 @@
+"""Draw the regulator's main curves from the run folders of `signoff run signoff/jial.toml`."""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from jialmeas import measure  # noqa: E402
+
+RUNS = ROOT / "build" / "signoff" / "jial" / "spec"
+CORNERS = ("tt", "slow", "fast")
+SIZE = (6.4, 4.0)
+
+
+def loop_gain():
+    figure, (gain, phase) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 5.2))
+    for corner in CORNERS:
+        for load in ("50u", "5m"):
+            folder = RUNS / "loop" / f"{corner}_ccol_100p_iload_{load}"
+            f, (v1, i1, v2, i2) = measure.read_complex(folder / "tian.txt", 4)
+            loop = measure.tian_loop_gain(v1, i1, v2, i2)
+            label = f"{corner}, {load}A"
+            gain.semilogx(f, 20 * np.log10(np.abs(loop)), label=label)
+            phase.semilogx(f, measure.unwrapped_phase_deg(loop), label=label)
+    gain.set_ylabel("|T| (dB)")
+    gain.set_ylim(-60, 180)
+    phase.set_ylabel("phase of T (deg)")
+    phase.set_ylim(-360, 0)
+    phase.set_xlabel("frequency (Hz)")
+    phase.set_xlim(1, 1e8)
+    for axis in (gain, phase):
+        axis.grid(True, which="both", alpha=0.3)
+    gain.legend(fontsize=7, ncol=3)
+    gain.set_title("Loop gain, 400 pF (schematic, signoff run)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "loop_gain.png", dpi=90)
+
+
+def startup():
+    figure, axis = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        for load in ("50u", "5m"):
+            folder = RUNS / "startup" / f"{corner}_ccol_100p_iload_{load}"
+            t, (vout, _) = measure.read_real(folder / "startup.txt", 2)
+            axis.plot(t * 1e6, vout, label=f"{corner}, {load}A")
+    axis.axhspan(2.496 * 0.99, 2.496 * 1.01, color="0.85")
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("VOUT (V)")
+    axis.set_xlim(0, 100)
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=7, ncol=2)
+    axis.set_title("Start-up from a 10 us supply ramp, 400 pF (schematic, signoff run)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "startup.png", dpi=90)
+
+
+def supply_rejection():
+    figure, axis = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        folder = RUNS / "psrr" / f"{corner}_ccol_100p_iload_5m"
+        f, (vout,) = measure.read_complex(folder / "psrr.txt", 1)
+        axis.semilogx(f, -20 * np.log10(np.abs(vout)), label=corner)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("PSRR (dB)")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=7)
+    axis.set_title("Supply rejection at 5 mA, 400 pF (schematic, signoff run)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "psrr.png", dpi=90)
+
+
+if __name__ == "__main__":
+    loop_gain()
+    startup()
+    supply_rejection()

@@ -1,0 +1,93 @@
+# Jial
+
+Jial is an on-chip low-dropout regulator for the column readout supply of an image sensor on
+IHP SG13G2. It turns a 3.0 to 3.3 V rail into 2.496 V (the 1.2 V reference times 2.08) for
+loads of 50 uA to 5 mA from -20 to 85 C. It needs no external capacitor: the output is held
+by a 300 pF cap_cmim inside the IP plus 0 to 100 pF of column load. Every device is sg13_hv.
+
+Its error amplifier is the compound OTA-OpAmp of Kayal, Vaucher and Deval ("New Error
+Amplifier Topology for Low Dropout Voltage Regulators Using Compound OTA-OPAMP", sections
+III and IV). A single-stage OTA drives the pass gate and sets the loop's crossover. A
+two-stage Miller OpAmp shares its inputs and injects a bounded current at the OTA's mirror,
+which gives the loop its DC gain and the output its untrimmed accuracy. A Miller capacitor Cc
+from the pass gate to the output splits the poles, so the crossover does not move with load.
+
+```
+            VIN ──────────────┬───────────────────────────┐
+                              │                           │
+                      ┌───────┴────────┐            ┌─────┴─────┐
+  VREF ──────┬───────►│ OTA            │  GATE      │ pass      │
+             │   FB ─►│  MIR ◄─ inject ├───────────►│ 960/0.5   ├──┬──────────┬─── VOUT
+             │        └───────▲────────┘     ┌──Cc──┤ PMOS      │  │          │
+             │                │              │      └───────────┘  │          │
+             │        ┌───────┴────────┐     └─────────────────────┤     300 pF cap_cmim
+             └───────►│ Miller OpAmp   │                           │     + column load
+                 FB ─►│ + injector     │                       27 units
+                      └───────▲────────┘                       rhigh
+                              │ NB, PB                             ├──── FB
+                      ┌───────┴────────┐                       25 units
+                      │ beta-multiplier│                           │
+                      │ bias, start-up │                          VSS
+                      └────────────────┘
+```
+
+## Results
+
+Every figure below comes from the schematic (no layout is drawn yet), from the whole
+`signoff run signoff/jial.toml` at the tt, slow (ss, 3.0 V, -20 C, res and cap wcs) and fast
+(ff, 3.3 V, 85 C, bcs) corners. The worst value over the corners and the row's loads is given.
+
+| figure | value | unit | limit | where |
+|---|---|---|---|---|
+| output voltage, tt | 2.4960 | V | 2.4898 to 2.5022 | tt, 50 uA and 5 mA |
+| output voltage, every corner | 2.4960 | V | 2.4835 to 2.5085 | all |
+| offset of the compound amplifier, sigma of 40 samples | 0.81 | mV | at most 2 | tt |
+| phase margin, 300 to 400 pF | 64.4 | deg | at least 45 | fast, 50 uA, 100 pF |
+| gain margin | 27.2 | dB | at least 10 | fast, 50 uA |
+| load regulation, 50 uA to 5 mA | 3e-5 | % | at most 0.1 | tt |
+| line regulation, 3.0 to 3.3 V | 9e-5 | %/V | at most 0.1 | fast, 5 mA |
+| dropout at 5 mA | 48 | mV | at most 300 | slow |
+| PSRR at 1 kHz, 5 mA | 57.8 | dB | at least 46 | slow |
+| PSRR at 100 kHz, 5 mA (stretch) | 1.5 | dB | at least 20, unmet | slow |
+| quiescent current, no load | 50.5 | uA | at most 150 | tt |
+| bias current, lesser of two starts | 2.37 | uA | at least 1 | slow |
+| output 100 us after a 10 us ramp | 2.4964 | V | 2.4835 to 2.5085 | slow, 5 mA |
+| settling into 1% after the ramp starts | 43.1 | us | at most 50 | slow, 5 mA |
+| phase margin at no load (own row) | 49.3 | deg | at least 30 | fast, 100 pF |
+| recovery from dropout (own row) | 25.5 | us | at most 50 | slow |
+| start-up overshoot (own stretch row) | 130 | mV | at most 125, unmet | tt, 50 uA, 100 pF |
+| model crossover error | | % | at most 20 | the model is not built yet |
+| model undershoot (stretch) | | mV | at most 300 | the model is not built yet |
+
+Rows that are not met, and parts not built yet, are listed in `signoff/pending`.
+
+## Use
+
+The project needs ngspice, xschem, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with NumPy
+and pytest, and the `signoff` command, which is the project's sign-off. Only a last line of
+`SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item
+is on the pending list.
+
+Run the regulator at tt (builds the netlists from the schematics first):
+
+    make tt
+
+Run the tests (builds the netlists, then runs pytest on the measurement code):
+
+    make test
+
+`make signoff` runs the whole sign-off, about two minutes on 8 cores, and `make crossings`
+runs the short benches at the process, supply, temperature and resistor crossings outside the
+signed-off corners, writing every figure to `doc/crossings.csv`.
+
+## Layout of the project
+
+| folder | contents |
+|---|---|
+| `cells/` | leaf cells: `*.cell` descriptions, the xschem schematics `cells/draw.py` writes from them, and `cells/arrays.py` for the divider and capacitor arrays |
+| `spice/` | `jial_erramp`, `jial_core` and `jial_ldo`, hand-written SPICE with estimated wire loads |
+| `benches/` | one ngspice deck a bench, and the crossing runs |
+| `jialmeas/` | measurement code read by the benches' post scripts |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | pytest cases and the planted faults |
+| `doc/` | design notes, the review table and the crossing results |
