@@ -1,12 +1,13 @@
 Jial recovery from dropout at 5 mA
-.param vref=1.2 iload=5m ccol=0
+.param vref=1.2 iload=5m ccol=0 vlow=2.6
 .include spice/jial_erramp.spice
 .include spice/jial_core.spice
 .include spice/jial_ldo.spice
 
 * SUPPLY AND REFERENCE
-* VIN sits at 2.6 V, in dropout, then steps to 3.0 V at 20 us with a 1 us edge
-vsup vsrc 0 pwl(0 2.6 20u 2.6 21u 3.0)
+* VIN sits at vlow, then steps to 3.0 V at 20 us with a 1 us edge. At 2.3 V the pass device is
+* in dropout and the OpAmp saturated; 2.6 V is still in regulation.
+vsup vsrc 0 pwl(0 {vlow} 20u {vlow} 21u 3.0)
 rsup vsrc vin 1
 vrefsrc vrsrc 0 {vref}
 rref vrsrc vref 1k

@@ -20,6 +20,8 @@ op
 echo "vout_v = $&v(vout)"
 let tail = v(xdut.xcore.xerramp.xota.tail)
 echo "ota_tail_vds_v = $&tail"
+let optail = v(vin) - v(xdut.xcore.xerramp.xopamp.tp)
+echo "opamp_tail_vds_v = $&optail"
 let headroom = v(vin) - v(vout) - @n.xdut.xpass.xmp.nsg13_hv_pmos[vdss]
 echo "pass_headroom_v = $&headroom"
 let ibias = 1e6 * @n.xdut.xcore.xbias.xmn1.nsg13_hv_nmos[ids]

@@ -5,10 +5,11 @@ Jial start-up, from a supply ramp and from the zero-current state
 .include spice/jial_ldo.spice
 
 * RAMP START
-* VIN and VREF rise from 0 in 10 us; the load is a resistor drawing iload at 2.496 V
+* VIN rises from 0 in 10 us while VREF is already present, which gives the larger overshoot.
+* The load is a resistor drawing iload at 2.496 V.
 vsup vsrc 0 pwl(0 0 10u {vdd})
 rsup vsrc vin 1
-vrefsrc vrsrc 0 pwl(0 0 10u {vref})
+vrefsrc vrsrc 0 {vref}
 rref vrsrc vref 1k
 xdut vin 0 vref vout jial_ldo
 rload vout 0 {2.496 / iload}
@@ -26,6 +27,7 @@ rloadz voutz 0 {2.496 / iload}
 ccolz voutz 0 {ccol}
 .ic v(xzero.xcore.xbias.nref)=0 v(xzero.xcore.xbias.pmir)={vdd}
 .ic v(xzero.xcore.nb)=0 v(xzero.xcore.pb)={vdd}
+.ic v(xzero.gate)={vdd} v(voutz)=0
 
 * With the reference held off, the zero-state copy's amplifier nodes float at the operating point,
 * which then fails to converge. 1 TOhm to ground on every node gives them a value and draws pA.

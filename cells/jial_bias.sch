@@ -45,7 +45,7 @@ C {lab_pin.sym} 840 -30 0 0 {name=l9 lab=PMIR}
 C {lab_pin.sym} 800 0 0 0 {name=l10 lab=NREF}
 C {lab_pin.sym} 840 30 0 0 {name=l11 lab=NR}
 C {lab_pin.sym} 840 0 0 0 {name=l12 lab=VSS}
-T {matched to MN2A, l=2u keeps DIBL low with the drain near VIN - 0.9 V} 880 40 0 0 0.2 0.2 {}
+T {matched to MN2A} 880 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1180 0 0 0 {name=R1
 w=2u
 l=21.6u
@@ -152,7 +152,6 @@ C {lab_pin.sym} 1200 430 0 0 {name=l43 lab=STACK2}
 C {lab_pin.sym} 1160 400 0 0 {name=l44 lab=VSS}
 C {lab_pin.sym} 1200 370 0 0 {name=l45 lab=STACK1}
 C {lab_pin.sym} 1200 400 0 0 {name=l46 lab=VIN}
-T {pull-up stack, same as MPU1} 1240 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 600 0 0 {name=MPU3
 w=0.3u
 l=10u
@@ -164,7 +163,6 @@ C {lab_pin.sym} 120 630 0 0 {name=l47 lab=STACK3}
 C {lab_pin.sym} 80 600 0 0 {name=l48 lab=VSS}
 C {lab_pin.sym} 120 570 0 0 {name=l49 lab=STACK2}
 C {lab_pin.sym} 120 600 0 0 {name=l50 lab=VIN}
-T {pull-up stack, same as MPU1} 160 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 460 600 0 0 {name=MPU4
 w=0.3u
 l=10u
@@ -176,7 +174,6 @@ C {lab_pin.sym} 480 630 0 0 {name=l51 lab=STACK4}
 C {lab_pin.sym} 440 600 0 0 {name=l52 lab=VSS}
 C {lab_pin.sym} 480 570 0 0 {name=l53 lab=STACK3}
 C {lab_pin.sym} 480 600 0 0 {name=l54 lab=VIN}
-T {pull-up stack, same as MPU1} 520 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 820 600 0 0 {name=MPU5
 w=0.3u
 l=10u
@@ -188,7 +185,6 @@ C {lab_pin.sym} 840 630 0 0 {name=l55 lab=STACK5}
 C {lab_pin.sym} 800 600 0 0 {name=l56 lab=VSS}
 C {lab_pin.sym} 840 570 0 0 {name=l57 lab=STACK4}
 C {lab_pin.sym} 840 600 0 0 {name=l58 lab=VIN}
-T {pull-up stack, same as MPU1} 880 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1180 600 0 0 {name=MPU6
 w=0.3u
 l=10u
@@ -200,7 +196,6 @@ C {lab_pin.sym} 1200 630 0 0 {name=l59 lab=STACK6}
 C {lab_pin.sym} 1160 600 0 0 {name=l60 lab=VSS}
 C {lab_pin.sym} 1200 570 0 0 {name=l61 lab=STACK5}
 C {lab_pin.sym} 1200 600 0 0 {name=l62 lab=VIN}
-T {pull-up stack, same as MPU1} 1240 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 800 0 0 {name=MPU7
 w=0.3u
 l=10u
@@ -212,7 +207,6 @@ C {lab_pin.sym} 120 830 0 0 {name=l63 lab=STACK7}
 C {lab_pin.sym} 80 800 0 0 {name=l64 lab=VSS}
 C {lab_pin.sym} 120 770 0 0 {name=l65 lab=STACK6}
 C {lab_pin.sym} 120 800 0 0 {name=l66 lab=VIN}
-T {pull-up stack, same as MPU1} 160 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 460 800 0 0 {name=MPU8
 w=0.3u
 l=10u
@@ -224,7 +218,6 @@ C {lab_pin.sym} 480 830 0 0 {name=l67 lab=S}
 C {lab_pin.sym} 440 800 0 0 {name=l68 lab=VSS}
 C {lab_pin.sym} 480 770 0 0 {name=l69 lab=STACK7}
 C {lab_pin.sym} 480 800 0 0 {name=l70 lab=VIN}
-T {pull-up stack, same as MPU1} 520 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 820 800 0 0 {name=MSD
 w=100u
 l=2u

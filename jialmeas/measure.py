@@ -360,3 +360,13 @@ def recovery_us(t, vout, step: float = T_VIN_STEP) -> float | None:
     """Time in us from the VIN step until vout is back in the band for good."""
     settle = settle_time(t, vout, start=step)
     return None if settle is None else settle * 1e6
+
+
+def peak_after_mv(t, vout, step: float = T_VIN_STEP, target: float = VOUT_NOM) -> float | None:
+    """Highest vout above target after the VIN step, in mV; None if the run ends before it."""
+    t = np.asarray(t, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    later = t >= step
+    if not later.any():
+        return None
+    return (float(np.max(vout[later])) - target) * 1e3

@@ -67,7 +67,7 @@ def bench_erramp(folder: Path) -> Figures:
 def bench_recovery(folder: Path) -> Figures:
     """recovery.txt: v(vout) against time, VIN stepping up at T_VIN_STEP."""
     t, (vout,) = m.read_real(folder / "recovery.txt", 1)
-    return {"recover_us": m.recovery_us(t, vout)}
+    return {"recover_us": m.recovery_us(t, vout), "peak_mv": m.peak_after_mv(t, vout)}
 
 
 BENCHES = {

@@ -560,6 +560,14 @@ def test_recovery():
     assert m.recovery_us(t, recovery_wave(t) + 0.2) is None
 
 
+def test_recovery_peak_after_step_only():
+    t = np.linspace(0, 80e-6, 8001)
+    wave = recovery_wave(t) + np.where(t < 10e-6, 0.5, 0.0)
+    assert m.peak_after_mv(t, wave) == pytest.approx(104.0, abs=1e-9)
+    assert m.peak_after_mv(t, wave - 0.2) == pytest.approx(-96.0, abs=1e-9)
+    assert m.peak_after_mv(t[t < 15e-6], wave[t < 15e-6]) is None
+
+
 def startup_wave(t):
     """0 to 2.6 V in 10 us, back to 2.5 V at 20 us, then flat.
 
@@ -647,7 +655,7 @@ def write_bench(folder: Path, bench: str) -> dict[str, float]:
     if bench == "recovery":
         t = np.linspace(0, 80e-6, 8001)
         write_real(folder / "recovery.txt", t, recovery_wave(t))
-        return {"recover_us": 5.0 * math.log(0.104 / (m.BAND * m.VOUT_NOM))}
+        return {"recover_us": 5.0 * math.log(0.104 / (m.BAND * m.VOUT_NOM)), "peak_mv": 104.0}
     raise AssertionError(bench)
 
 
