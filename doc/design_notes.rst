@@ -62,11 +62,43 @@ failed (gmin and source stepping both gave up). The deck now sets ``rshunt=1e12`
 every node to ground through 1 TOhm. That draws picoamperes, far below the 1 uA row, and the
 planted start-up fault still leaves the reference dead.
 
-Start-up overshoot
-------------------
+Start-up and line-step overshoot
+--------------------------------
 
-During the 10 us ramp the output runs up to 130 mV above 2.496 V at tt, 50 uA and 100 pF,
-against the own stretch target of 125 mV. The gate must rise with VIN at about 0.33 V/us while
-the OTA can only drive 10 uA into Cc and the gate capacitance, and the OpAmp, saturated during
-the ramp, holds its bounded 2 uA against the OTA until it recovers. The overshoot is printed
-as a stretch row and listed in ``signoff/pending``.
+The first start-up bench ramped VREF together with VIN, and the output peaked at most 130 mV
+high. With VREF already present, as a reference from elsewhere on the chip would be, the
+output follows VIN once it passes 2.496 V and peaks 442 to 492 mV high at tt and fast with
+50 uA (54 mV at slow with 5 mA). A VIN step from 2.3 V to 3.0 V in 1 us gives about 450 mV.
+The cause is the supply rejection above the crossover, 1.5 to 5 dB at 100 kHz: Cc holds the
+gate to VOUT rather than to VIN, and the OTA's 10 uA slews the 29 pF of Cc at about 0.3 V/us,
+no faster than the 10 us ramp. The locked start-up rows are still met, because the output
+settles within 35 us. We tried three changes in scratch runs of the start-up bench with VREF
+present, at tt and fast with 50 uA and 100 pF:
+
+- A dead-zone boost: an NMOS pair at FB and VREF on one 2 uA NB unit, whose FB-side current
+  above 1.5 uA is mirrored 40 times into GATE, so it acts once FB is about 40 mV above VREF.
+  The tt peak fell from 2.94 V to 2.76 V and the fast one from 2.99 V to 2.82 V.
+- The same boost with its threshold lowered to about 20 mV (1.25 uA): 2.69 V at tt and
+  2.74 V at fast.
+- The lower threshold with a mirror ratio of 80: 2.71 V at tt and 2.73 V at fast.
+
+Even the best boost leaves about 200 mV, and it adds a high-gain path that needs its own
+stability work, so it is not in this build. The two overshoot rows are own stretch rows and
+stand in ``signoff/pending`` with their best figures.
+
+Settling at slow
+----------------
+
+At slow and 5 mA the output enters 1% 34.8 us after the ramp starts. While the OpAmp is
+saturated the injector holds its full 2 uA against the OTA, which leaves the output about
+2% high, and once the OpAmp is linear the rest decays with the compound zero's time constant
+(about 16 us at slow). We tried, at slow and 5 mA:
+
+- A diode clamp across C_M (two NMOS, w=1u l=1u): settling stayed at 34.8 us, and recovery
+  from 2.3 V slowed from 24.1 us to 28.9 us.
+- With the first bench form (VREF ramped with VIN, 43.0 us): an NMOS clamp at the OpAmp's
+  output with its gate at VREF gave 43.0 us, and half the C_M with twice the injector
+  resistor gave 43.7 us. Injector tails of 0.5 uA lowered the plateau to about 1% but
+  lengthened settling to 61 us, because the zero moved down with the injector's gm.
+
+The design keeps the 1 uA tails and no clamp.

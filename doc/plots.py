@@ -18,6 +18,13 @@ CORNERS = ("tt", "slow", "fast")
 SIZE = (6.4, 4.0)
 
 
+def finish(figure, axis, title, name, ncol=2):
+    axis.legend(fontsize=7, ncol=ncol)
+    axis.set_title(f"{title} (schematic, signoff run)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / name, dpi=90)
+
+
 def loop_gain():
     figure, (gain, phase) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 5.2))
     for corner in CORNERS:
@@ -36,10 +43,7 @@ def loop_gain():
     phase.set_xlim(1, 1e8)
     for axis in (gain, phase):
         axis.grid(True, which="both", alpha=0.3)
-    gain.legend(fontsize=7, ncol=3)
-    gain.set_title("Loop gain, 400 pF (schematic, signoff run)", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(ROOT / "doc" / "loop_gain.png", dpi=90)
+    finish(figure, gain, "Loop gain, 400 pF", "loop_gain.png", ncol=3)
 
 
 def startup():
@@ -54,10 +58,7 @@ def startup():
     axis.set_ylabel("VOUT (V)")
     axis.set_xlim(0, 100)
     axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=7, ncol=2)
-    axis.set_title("Start-up from a 10 us supply ramp, 400 pF (schematic, signoff run)", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(ROOT / "doc" / "startup.png", dpi=90)
+    finish(figure, axis, "Start-up from a 10 us supply ramp with VREF present, 400 pF", "startup.png")
 
 
 def supply_rejection():
@@ -69,11 +70,7 @@ def supply_rejection():
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("PSRR (dB)")
     axis.grid(True, which="both", alpha=0.3)
-    axis.legend(fontsize=7)
-    axis.set_title("Supply rejection at 5 mA, 400 pF (schematic, signoff run)", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(ROOT / "doc" / "psrr.png", dpi=90)
-
+    finish(figure, axis, "Supply rejection at 5 mA, 400 pF", "psrr.png", ncol=1)
 
 if __name__ == "__main__":
     loop_gain()

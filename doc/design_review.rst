@@ -1,0 +1,165 @@
+Design review
+=============
+
+The plan was reviewed before design work, and again after the first build changed it (a
+PMOS OpAmp pair without degeneration, a differential injector into MIR and GATE, no
+first-stage clamp, the benches' forms). Each review was given only the specification and the
+plan, and reported faults with a failing case. The table keeps every finding, the fix or the
+reason for none, and the test or run that covers it. Figures are from the schematic, from
+``signoff run signoff/jial.toml`` unless the last column names another run.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix or reason for none
+     - test or run
+   * - R1
+     - high
+     - An OTA pair of 13 uS at 5 uA a side has gm/ID of 2.6 and needs VGS near 1.5 V at the
+       1.2 V reference, so its tail would sit below ground.
+     - Pair w=8u l=2u ng=2 at gm/ID near 10. Tail VDS is 0.36 V at tt, 0.335 V at slow and
+       0.30 V at ss -20 C with res bcs. Cc of 29.4 pF sets the crossover near 110 kHz at tt.
+     - Row ``ota_tail`` at every corner, rows ``pm`` and ``gain_margin``, crossing run
+       (``make crossings``).
+   * - R2
+     - high
+     - C_M hung on MIR turns the second-stage device into a diode beside the mirror and feeds
+       the first-stage current through with the wrong sign.
+     - C_M (9.8 pF) sits on the OpAmp's own output. A degenerated injector of about 4.5 uS,
+       a tenth of the mirror device's gm, turns that node into current at MIR.
+     - Row ``erramp_gm`` (35 to 61 uS at 100 kHz), row ``pm``.
+   * - R3
+     - high
+     - f_z at most f_u/6 with a microampere first stage on MIR needs 190 to 670 pF of C_M.
+     - The injector's 400 kOhm degeneration sets the zero. f_z is 14 kHz at tt, 9.7 kHz at
+       slow and 22 kHz at fast with C_M of 9.8 pF.
+     - Rows ``erramp_fz_tt``, ``erramp_fz_slow``, ``erramp_fz_fast``, row ``pm``.
+   * - R4
+     - high
+     - In start-up and dropout the OpAmp saturates, and an unbounded push into MIR could hold
+       the mirror off for 100 to 250 us.
+     - The injector's two 1 uA tails bound its current at GATE to 2 uA either side of the
+       operating point, against an OTA tail of 10 uA (6 uA at slow). There is no separate
+       clamp, see C4.
+     - Start-up rows at every corner (settling at most 34.8 us), row ``recovery`` from
+       2.3 V and 2.6 V (at most 25.5 us).
+   * - R5
+     - medium
+     - Settling against the last sample reads about 10 us when VOUT rides at 3 V.
+     - Settling is taken into 2.496 V plus or minus 1% to the end of the run, and no value is
+       printed when the last sample is outside.
+     - ``test_settle_rides_high_gives_none`` in ``tests/test_measure.py``, row
+       ``startup_settle``.
+   * - R6
+     - medium
+     - A 0.33 V/us ramp can start the beta multiplier through its capacitances, so a missing
+       start-up would pass.
+     - The start-up bench also starts a second regulator from the zero-current state at a
+       fixed VIN and reports the lesser branch current at 60 us.
+     - Row ``startup_bias``. The planted fault ``tests/faults/startup_dead.patch`` fails it
+       (check ``faults``). A 10 ms ramp of VIN and VREF at tt and 50 uA, run once outside
+       CI, starts the reference at 3 ms (VIN near 1.0 V) and reaches 2.4960 V with no
+       overshoot.
+   * - R7
+     - medium
+     - A model fed with a stand-alone OTA's Gm reads the crossover 33 to 100% high.
+     - Not built yet. The model will take the Gm of the erramp bench, which has the OpAmp
+       attached.
+     - Row ``model_ugf``, pending.
+   * - R8
+     - medium
+     - A 400 um pass device leaves too little VDS - VDSAT at slow, 3.0 V and 5 mA.
+     - 960 um by 0.5 um, VDSAT 0.31 V. VDS - VDSAT is 0.22 V at slow and 0.17 V at ss 85 C.
+     - Row ``pass_headroom``, row ``psrr_1k`` (57.8 dB at slow), crossing run.
+   * - R9
+     - low
+     - A strong-inversion beta multiplier scales 0.39 to 3.1 times over the corners.
+     - MN1 at W/L 100 in weak inversion. The branch current is 2.37 uA at slow (0.60 of tt)
+       and 7.37 uA at fast (1.85 of tt).
+     - Rows ``bias_current`` and ``startup_bias`` at every corner, row ``iq`` (50.5 uA).
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix or reason for none
+     - test or run
+   * - Q1
+     - high
+     - Phase margin, load and line regulation and PSRR bind on the extracted core, but a
+       configuration of kind models judges them on the schematic. A layout that costs 7 deg
+       would go unseen.
+     - Not built yet. When jial_core is drawn, an analog configuration will place the
+       extracted core in jial_ldo for the loop, load, line and psrr benches under the same
+       limits.
+     - ``extracted_rows`` and ``jial_core_layout`` in ``signoff/pending``.
+   * - Q2
+     - medium
+     - The crossings left out ff 85 C at 3.0 V, ss -20 C with res bcs (bias back near tt while
+       the thresholds stay high) and ff with res wcs.
+     - All three are crossing corners. At ss -20 C with res bcs the OTA tail keeps 0.30 V
+       and the OpAmp tail 0.78 V. Every binding row holds at every crossing.
+     - ``make crossings``, results in ``doc/crossings.csv``.
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix or reason for none
+     - test or run
+   * - C1
+     - high
+     - With VREF present while VIN ramps in 10 us, the OTA cannot slew Cc as fast as the
+       supply rises, so VOUT follows VIN after it reaches 2.496 V.
+     - Confirmed: the peak is 442 to 492 mV above 2.496 V at tt and fast with 50 uA. Above
+       the crossover the supply reaches VOUT almost unattenuated (PSRR of 1.5 to 5 dB at
+       100 kHz). A dead-zone boost pulling GATE up with 20 to 40 uA once FB is 20 to 40 mV
+       above VREF lowered the tt peak from 2.94 V to 2.69 V in scratch runs. It is not in
+       this build, so the own stretch row stays unmet. The locked start-up rows are met.
+     - Own stretch row ``startup_overshoot``, listed in ``signoff/pending``.
+   * - C2
+     - medium
+     - The start-up bench ramped VREF with VIN, which hides C1.
+     - Fixed. The ramped start holds VREF at 1.2 V behind 1 kOhm.
+     - Start-up rows.
+   * - C3
+     - medium
+     - The recovery bench starts at 2.6 V, which is still in regulation, so recovery from
+       dropout was never run.
+     - Fixed. The recovery row runs from 2.3 V (in dropout) and from 2.6 V, and the peak
+       after the step is an own stretch row. From 2.3 V the output is back within 1% after
+       24.1 us at slow and peaks 450 mV high.
+     - Rows ``recovery`` and ``recovery_peak``.
+   * - C4
+     - medium
+     - With no clamp the OpAmp output falls outside the injector's range, and its recovery
+       at slow was estimated at 31 us against the 25 us budget.
+     - The output enters 1% 34.8 us after the ramp starts at slow and 5 mA, within the 50 us
+       row. The tail is the compound zero's time constant (about 16 us at slow), not the
+       charge on C_M. A diode clamp across C_M left start-up settling at 34.8 us and slowed
+       recovery from 2.3 V from 24.1 to 28.9 us, so it was not kept.
+     - Rows ``startup_settle`` and ``recovery`` at every corner.
+   * - C5
+     - low
+     - In the zero-state start GATE floats at the operating point, so VOUT starts near VIN.
+     - Fixed. That copy starts with GATE at VIN and VOUT at 0 V.
+     - Row ``startup_bias``.

@@ -52,14 +52,32 @@ Every figure below comes from the schematic (no layout is drawn yet), from the w
 | quiescent current, no load | 50.5 | uA | at most 150 | tt |
 | bias current, lesser of two starts | 2.37 | uA | at least 1 | slow |
 | output 100 us after a 10 us ramp | 2.4964 | V | 2.4835 to 2.5085 | slow, 5 mA |
-| settling into 1% after the ramp starts | 43.1 | us | at most 50 | slow, 5 mA |
+| settling into 1% after the ramp starts | 34.8 | us | at most 50 | slow, 5 mA |
 | phase margin at no load (own row) | 49.3 | deg | at least 30 | fast, 100 pF |
-| recovery from dropout (own row) | 25.5 | us | at most 50 | slow |
-| start-up overshoot (own stretch row) | 130 | mV | at most 125, unmet | tt, 50 uA, 100 pF |
+| OTA tail VDS (own row) | 0.335 | V | at least 0.2 | slow |
+| OpAmp tail VDS (own row) | 0.85 | V | at least 0.2 | slow |
+| pass device VDS - VDSAT at 5 mA (own row) | 0.22 | V | at least 0.15 | slow |
+| compound Gm at 100 kHz (own row) | 35 | uS | at least 20 | slow |
+| recovery after VIN steps to 3.0 V from 2.3 V and 2.6 V (own row) | 25.5 | us | at most 50 | slow, from 2.6 V |
+| peak after that step (own stretch row) | 450 | mV | at most 125, unmet | tt, from 2.3 V |
+| start-up overshoot, VREF present (own stretch row) | 492 | mV | at most 125, unmet | fast, 50 uA, 100 pF |
 | model crossover error | | % | at most 20 | the model is not built yet |
 | model undershoot (stretch) | | mV | at most 300 | the model is not built yet |
 
-Rows that are not met, and parts not built yet, are listed in `signoff/pending`.
+Rows that are not met, and parts not built yet, are listed in `signoff/pending`. The
+compound zero sits at 14 kHz at tt, 9.7 kHz at slow and 22 kHz at fast, against a crossover
+of 100 to 170 kHz. The main curves below are drawn by `doc/plots.py` from the same run.
+
+![Loop gain](doc/loop_gain.png)
+
+![Start-up](doc/startup.png)
+
+![Supply rejection](doc/psrr.png)
+
+The supply rejection falls to a few dB near the crossover, so a fast supply edge reaches the
+output: a 10 us start-up ramp with the reference present, or a 1 us VIN step, lifts VOUT by
+up to about 0.5 V for a few microseconds. `doc/design_notes.rst` gives the cause and what
+was tried, and `doc/design_review.rst` the review findings and their tests.
 
 ## Use
 
