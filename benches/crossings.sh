@@ -7,7 +7,11 @@ cd "$(dirname "$0")/.."
 corners=$(sed -n 's/^name = "\([a-z_]*\)"$/\1/p' benches/crossings.toml | grep -v '^jial')
 benches="reg loop startup recovery erramp psrr"
 out=doc/crossings.csv
-echo "row,where,value,unit,netlist" > "$out"
+{
+    echo "# Written by benches/crossings.sh from signoff sim runs at the crossings of benches/crossings.toml."
+    echo "# The erramp_fz rows apply only to the corner each names, so their entries here are not judged."
+    echo "row,where,value,unit,netlist"
+} > "$out"
 status=0
 for corner in $corners; do
     for bench in $benches; do

@@ -96,7 +96,8 @@ Run the tests (builds the netlists, then runs pytest on the measurement code):
 
 `make signoff` runs the whole sign-off, about two minutes on 8 cores, and `make crossings`
 runs the short benches at the process, supply, temperature and resistor crossings outside the
-signed-off corners, writing every figure to `doc/crossings.csv`.
+signed-off corners, writing every figure to `doc/crossings.csv`. `doc/plots.py` redraws the plots from the
+last sign-off run and needs matplotlib.
 
 ## Layout of the project
 
