@@ -4,7 +4,7 @@
 set -u
 cd "$(dirname "$0")/.."
 
-corners=$(sed -n 's/^name = "\([a-z_]*\)"$/\1/p' benches/crossings.toml | grep -v '^jial')
+corners=$(sed -n 's/^name = "\([a-z_]*\)"$/\1/p' benches/crossings.toml)
 benches="reg loop startup recovery erramp psrr"
 out=doc/crossings.csv
 {
@@ -16,9 +16,13 @@ status=0
 for corner in $corners; do
     for bench in $benches; do
         log="build/crossings/$corner.$bench.log"
+        values="build/signoff/jial-crossings.sim.$bench/spec/values.csv"
         mkdir -p build/crossings
+
+        # a failed run must not leave the previous bench's figures behind
+        rm -f "$values"
         signoff sim benches/crossings.toml "$bench" --corner "$corner" > "$log" 2>&1 || status=1
-        tail -n +2 "build/signoff/jial-crossings.sim.$bench/spec/values.csv" >> "$out" || status=1
+        tail -n +2 "$values" >> "$out" || status=1
         grep -E "^row .*(missed|not measured)" "$log"
     done
 done

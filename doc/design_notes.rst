@@ -33,14 +33,14 @@ with C_M as one 80 um unit (9.6 pF). The kit's cells stop at l=10u for hv MOS an
 cap_cmim, so none of these could have been drawn. The loads are now three series devices of
 l=10u, the output capacitor 40 units of 70.7 um (7.5 pF) and C_M two units of 57 um.
 
-In the bias, a single always-on pull-up of w=0.3u l=200u and an MN2 of 160 fingers hit the
+In plain ngspice runs of the bias cell alone, a single always-on pull-up of w=0.3u l=200u and an MN2 of 160 fingers hit the
 same limits. The pull-up is eight series devices of l=10u (0.24 to 0.46 uA over the corners)
 and MN2 is two instances of 80 fingers.
 
 Start-up kick too strong
 ------------------------
 
-A kick device of w=1u l=1u pulled 100 uA out of the mirror line in the zero-state start, 25
+In the same runs of the bias cell, a kick device of w=1u l=1u pulled 100 uA out of the mirror line in the zero-state start, 25
 times the branch current. At w=0.3u l=10u the peak stays under 2.7 times the final current
 at every corner and the reference settles within 1.3 us.
 
