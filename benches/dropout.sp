@@ -1,7 +1,5 @@
 Jial dropout at 5 mA
 .param vref=1.2 iload=5m ccol=0
-.include spice/jial_erramp.spice
-.include spice/jial_core.spice
 .include spice/jial_ldo.spice
 
 * SUPPLY AND REFERENCE

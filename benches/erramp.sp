@@ -1,6 +1,5 @@
 Jial compound error amplifier transconductance
 .param vref=1.2 iload=5m ccol=0
-.include spice/jial_erramp.spice
 
 * SUPPLY AND REFERENCE
 vsup vsrc 0 {vdd}
@@ -11,16 +10,13 @@ rref vrsrc vref 1k
 * ERROR AMPLIFIER IN THE REGULATOR
 * The loop is closed at DC through lbreak and opened for AC at the amplifier's FB input.
 * cshort holds GATE at AC ground, so its current is the amplifier's output current.
-xbias vin 0 nb pb jial_bias
-xerramp vin 0 fbin vref gate nb pb jial_erramp
+xcore vin 0 fbin vref gate jial_core
 xpass vin vout gate jial_pass
 xdivider vout fb 0 jial_divider
 xcout vout 0 jial_cout
 iload vout 0 {iload}
 ccol vout 0 {ccol}
 cw_gate gate 0 150f
-cw_nb nb 0 30f
-cw_pb pb vin 30f
 
 lbreak fb fbin 1g
 cinject fbin acin 1

@@ -1,7 +1,5 @@
 Jial quiescent current with no load
 .param vref=1.2 iload=0 ccol=0
-.include spice/jial_erramp.spice
-.include spice/jial_core.spice
 .include spice/jial_ldo.spice
 
 * SUPPLY AND REFERENCE

@@ -1,7 +1,5 @@
 Jial line regulation
 .param vref=1.2 iload=50u ccol=0
-.include spice/jial_erramp.spice
-.include spice/jial_core.spice
 .include spice/jial_ldo.spice
 
 * SUPPLY AND REFERENCE

@@ -1,7 +1,5 @@
 Jial loop gain with a Tian probe
 .param vref=1.2 iload=50u ccol=0
-.include spice/jial_erramp.spice
-.include spice/jial_core.spice
 
 * SUPPLY AND REFERENCE
 vsup vsrc 0 {vdd}

@@ -1,7 +1,5 @@
 Jial recovery from dropout at 5 mA
 .param vref=1.2 iload=5m ccol=0 vlow=2.6
-.include spice/jial_erramp.spice
-.include spice/jial_core.spice
 .include spice/jial_ldo.spice
 
 * SUPPLY AND REFERENCE

@@ -1,7 +1,5 @@
 Jial regulation at one load
 .param vref=1.2 iload=50u ccol=0
-.include spice/jial_erramp.spice
-.include spice/jial_core.spice
 .include spice/jial_ldo.spice
 
 * SUPPLY AND REFERENCE
@@ -15,16 +13,24 @@ xdut vin 0 vref vout jial_ldo
 iload vout 0 {iload}
 ccol vout 0 {ccol}
 
+* OPERATING-POINT REPLICAS
+.include benches/sense.inc
+xsmn1 xdut.xcore.xbias.nref sense_mn1
+xstail xdut.xcore.nb xdut.xcore.xerramp.xota.tail sense_tail
+xsm4 vin xdut.xcore.xerramp.mir xdut.gate sense_m4
+
 .control
 op
 echo "vout_v = $&v(vout)"
-let tail = v(xdut.xcore.xerramp.xota.tail)
-echo "ota_tail_vds_v = $&tail"
+let tail = v(xdut.xcore.xerramp.xota.tail) - @n.xstail.xm.nsg13_hv_nmos[vdss]
+echo "ota_tail_headroom_v = $&tail"
+let mirror = v(vin) - v(xdut.gate) - @n.xsm4.xm.nsg13_hv_pmos[vdss]
+echo "mirror_headroom_v = $&mirror"
 let optail = v(vin) - v(xdut.xcore.xerramp.xopamp.tp)
 echo "opamp_tail_vds_v = $&optail"
 let headroom = v(vin) - v(vout) - @n.xdut.xpass.xmp.nsg13_hv_pmos[vdss]
 echo "pass_headroom_v = $&headroom"
-let ibias = 1e6 * @n.xdut.xcore.xbias.xmn1.nsg13_hv_nmos[ids]
+let ibias = 1e6 * @n.xsmn1.xm.nsg13_hv_nmos[ids]
 echo "ibias_ua = $&ibias"
 .endc
 .end

@@ -1,7 +1,5 @@
 Jial start-up, from a supply ramp and from the zero-current state
 .param vref=1.2 iload=50u ccol=0
-.include spice/jial_erramp.spice
-.include spice/jial_core.spice
 .include spice/jial_ldo.spice
 
 * RAMP START
@@ -33,10 +31,15 @@ ccolz voutz 0 {ccol}
 * which then fails to converge. 1 TOhm to ground on every node gives them a value and draws pA.
 .option rshunt=1e12
 
+* REFERENCE CURRENT REPLICAS
+.include benches/sense.inc
+xsmn1 xdut.xcore.xbias.nref sense_mn1
+xsmn1z xzero.xcore.xbias.nref sense_mn1
+
 .control
-save v(vout) @n.xdut.xcore.xbias.xmn1.nsg13_hv_nmos[ids] @n.xzero.xcore.xbias.xmn1.nsg13_hv_nmos[ids]
+save v(vout) @n.xsmn1.xm.nsg13_hv_nmos[ids] @n.xsmn1z.xm.nsg13_hv_nmos[ids]
 tran 50n 100u
-wrdata startup.txt v(vout) @n.xdut.xcore.xbias.xmn1.nsg13_hv_nmos[ids]
-wrdata zero.txt @n.xzero.xcore.xbias.xmn1.nsg13_hv_nmos[ids]
+wrdata startup.txt v(vout) @n.xsmn1.xm.nsg13_hv_nmos[ids]
+wrdata zero.txt @n.xsmn1z.xm.nsg13_hv_nmos[ids]
 .endc
 .end

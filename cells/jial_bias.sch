@@ -13,7 +13,7 @@ C {opin.sym} -200 120 0 0 {name=p3 lab=PB}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 0 0 0 {name=MN1
 w=200u
 l=2u
-ng=20
+ng=10
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
@@ -21,11 +21,11 @@ C {lab_pin.sym} 120 -30 0 0 {name=l1 lab=NREF}
 C {lab_pin.sym} 80 0 0 0 {name=l2 lab=NREF}
 C {lab_pin.sym} 120 30 0 0 {name=l3 lab=VSS}
 C {lab_pin.sym} 120 0 0 0 {name=l4 lab=VSS}
-T {W/L 100 keeps 4 uA near weak inversion, 10 um fingers} 160 40 0 0 0.2 0.2 {}
+T {W/L 100 keeps 4 uA near weak inversion, 20 um fingers} 160 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 460 0 0 0 {name=MN2A
 w=800u
 l=2u
-ng=80
+ng=40
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
@@ -37,7 +37,7 @@ T {K = 8 with MN2B, split because the pcell takes at most 100 fingers} 520 40 0 
 C {sg13g2_pr/sg13_hv_nmos.sym} 820 0 0 0 {name=MN2B
 w=800u
 l=2u
-ng=80
+ng=40
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
@@ -94,7 +94,7 @@ C {lab_pin.sym} 840 170 0 0 {name=l25 lab=VIN}
 C {lab_pin.sym} 840 200 0 0 {name=l26 lab=VIN}
 T {2 uA into NB, half of MP2} 880 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1180 200 0 0 {name=MNB
-w=2u
+w=8u
 l=4u
 ng=1
 m=1
@@ -106,7 +106,7 @@ C {lab_pin.sym} 1200 230 0 0 {name=l29 lab=VSS}
 C {lab_pin.sym} 1200 200 0 0 {name=l30 lab=VSS}
 T {one NB unit} 1240 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 400 0 0 {name=MN3
-w=2u
+w=8u
 l=4u
 ng=1
 m=1

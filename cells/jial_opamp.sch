@@ -217,7 +217,7 @@ C {lab_pin.sym} 460 770 0 0 {name=l65 lab=SA}
 C {lab_pin.sym} 460 830 0 0 {name=l66 lab=SB}
 T {400 kOhm sets gm_inj near 4 uS, a tenth of the mirror gm} 520 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 820 800 0 0 {name=M10
-w=2u
+w=8u
 l=8u
 ng=1
 m=1
@@ -229,7 +229,7 @@ C {lab_pin.sym} 840 830 0 0 {name=l69 lab=VSS}
 C {lab_pin.sym} 840 800 0 0 {name=l70 lab=VSS}
 T {1 uA, half an NB unit, bounds the injection} 880 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1180 800 0 0 {name=M11
-w=2u
+w=8u
 l=8u
 ng=1
 m=1

@@ -38,9 +38,9 @@ C {lab_pin.sym} 480 30 0 0 {name=l7 lab=TAIL}
 C {lab_pin.sym} 480 0 0 0 {name=l8 lab=VSS}
 T {matched to M1} 520 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 820 0 0 0 {name=M3
-w=8u
+w=32u
 l=2u
-ng=2
+ng=4
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
@@ -50,9 +50,9 @@ C {lab_pin.sym} 840 -30 0 0 {name=l11 lab=VIN}
 C {lab_pin.sym} 840 0 0 0 {name=l12 lab=VIN}
 T {VDSAT near 0.25 V so GATE can rise to VIN - 0.4 V at no load} 880 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1180 0 0 0 {name=M4
-w=8u
+w=32u
 l=2u
-ng=2
+ng=4
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
@@ -62,7 +62,7 @@ C {lab_pin.sym} 1200 -30 0 0 {name=l15 lab=VIN}
 C {lab_pin.sym} 1200 0 0 0 {name=l16 lab=VIN}
 T {matched to M3} 1240 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 200 0 0 {name=M5
-w=10u
+w=40u
 l=4u
 ng=5
 m=1

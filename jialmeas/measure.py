@@ -210,6 +210,23 @@ def margins(f, T) -> tuple[float | None, float | None, float | None]:
     return pm, gm, 10.0 ** ugf_log
 
 
+def low_phase_margin(f, T) -> float | None:
+    """Least 180 + unwrapped phase (deg) at the samples below the ugf.
+
+    Negative where the loop is only conditionally stable, i.e. its phase
+    passes -180 deg while |T| > 1.  None without a ugf or with no sample
+    below it.
+    """
+    f = np.asarray(f, dtype=float)
+    _, _, ugf = margins(f, T)
+    if ugf is None:
+        return None
+    below = f < ugf
+    if not np.any(below):
+        return None
+    return float(np.min(180.0 + unwrapped_phase_deg(T)[below]))
+
+
 def _along(y: np.ndarray, k: int, frac: float) -> float:
     return float(y[k] + frac * (y[k + 1] - y[k]))
 

@@ -15,8 +15,10 @@ Figures = dict[str, "float | None"]
 def bench_loop(folder: Path) -> Figures:
     """tian.txt: v and i of the Tian probe's run 1, then of run 2."""
     f, (v1, i1, v2, i2) = m.read_complex(folder / "tian.txt", 4)
-    pm, gm, ugf = m.margins(f, m.tian_loop_gain(v1, i1, v2, i2))
-    return {"pm_deg": pm, "gm_db": gm, "ugf_hz": ugf}
+    T = m.tian_loop_gain(v1, i1, v2, i2)
+    pm, gm, ugf = m.margins(f, T)
+    return {"pm_deg": pm, "gm_db": gm, "ugf_hz": ugf,
+            "pm_low_deg": m.low_phase_margin(f, T)}
 
 
 def bench_load(folder: Path) -> Figures:

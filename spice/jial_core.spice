@@ -3,8 +3,4 @@
 
 xbias VIN VSS NB PB jial_bias
 xerramp VIN VSS FB VREF GATE NB PB jial_erramp
-
-* WIRE LOADS
-cw_nb NB VSS 30f
-cw_pb PB VIN 30f
 .ends

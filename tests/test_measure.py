@@ -365,6 +365,45 @@ def test_margins_gain_margin_worst(bump_45, bump_55):
     assert gm == pytest.approx(5, abs=1e-3)
 
 
+def dipped(first_deg, second_deg):
+    """|T| falls 20 dB/dec through 1 at 100 kHz; two phase dips below it.
+
+    Phase -90 deg, less Gaussian dips in log f at 100 Hz and 3 kHz whose
+    depths bring it to -180 - first_deg and -180 - second_deg.
+    """
+    lf = np.linspace(0.0123, 8.0, 8001)
+    db = -20 * (lf - 5)
+    phase = (-90 - (90 + first_deg) * np.exp(-0.5 * ((lf - 2) / 0.2) ** 2)
+             - (90 + second_deg) * np.exp(-0.5 * ((lf - 3.477) / 0.2) ** 2))
+    return 10 ** lf, 10 ** (db / 20) * np.exp(1j * np.radians(phase))
+
+
+@pytest.mark.parametrize("first_deg, second_deg, least", [
+    (10.0, -3.0, -10.0),     # below -180 deg at 100 Hz: conditionally stable
+    (-3.0, 10.0, -10.0),
+    (-3.0, -7.0, 3.0),       # stays 3 deg above at its closest
+    (-7.0, -3.0, 3.0),
+])
+def test_low_phase_margin(first_deg, second_deg, least):
+    f, T = dipped(first_deg, second_deg)
+    assert m.margins(f, T)[2] == pytest.approx(1e5, rel=1e-4)
+    assert m.margins(f, T)[0] == pytest.approx(90, abs=1e-3)
+    assert m.low_phase_margin(f, T) == pytest.approx(least, abs=0.01)
+
+
+def test_low_phase_margin_ignores_phase_above_the_ugf():
+    """A dip to -200 deg above the ugf, where |T| < 1, is the gain margin's."""
+    lf = np.linspace(0.0123, 8.0, 8001)
+    phase = -90 - 110 * np.exp(-0.5 * ((lf - 6) / 0.2) ** 2)
+    T = 10 ** (-(lf - 5)) * np.exp(1j * np.radians(phase))
+    assert m.low_phase_margin(10 ** lf, T) == pytest.approx(90, abs=0.01)
+
+
+def test_low_phase_margin_none():
+    f = np.logspace(0, 6, 601)
+    assert m.low_phase_margin(f, 0.5 / (1 + 1j * f / 1e3)) is None
+
+
 def test_margins_none():
     f = np.logspace(0, 6, 601)
     assert m.margins(f, 0.5 / (1 + 1j * f / 1e3)) == (None, None, None)
@@ -619,6 +658,8 @@ def write_bench(folder: Path, bench: str) -> dict[str, float]:
         v1, i1, v2, i2, known = solve_loop(f)
         write_complex(folder / "tian.txt", f, v1, i1, v2, i2)
         figures = dict(zip(("pm_deg", "gm_db", "ugf_hz"), m.margins(f, known)))
+        below = f < figures["ugf_hz"]
+        figures["pm_low_deg"] = 180 + np.min(np.angle(known[below], deg=True))
         assert None not in figures.values()
         return figures
     if bench == "load":

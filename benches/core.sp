@@ -1,0 +1,25 @@
+Jial core alone, bias reference current
+.param vref=1.2
+
+* SUPPLY AND INPUTS
+* FB sits at the reference through its own 1 kOhm, and GATE is loaded by a pass-device sized
+* capacitance and a resistor to VIN, so the amplifier rests at one of its rails.
+vsup vsrc 0 {vdd}
+rsup vsrc vin 1
+vrefsrc vrsrc 0 {vref}
+rref vrsrc vref 1k
+rfb vrsrc fb 1k
+xcore vin 0 fb vref gate jial_core
+rgate gate vin 1meg
+cgate gate 0 2p
+
+* REFERENCE CURRENT REPLICA
+.include benches/sense.inc
+xsmn1 xcore.xbias.nref sense_mn1
+
+.control
+op
+let ibias = 1e6 * @n.xsmn1.xm.nsg13_hv_nmos[ids]
+echo "ibias_ua = $&ibias"
+.endc
+.end
