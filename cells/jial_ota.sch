@@ -4,72 +4,92 @@ K {}
 V {}
 S {}
 E {}
-T {Generated from jial_ota.cell by cells/draw.py} 0 -160 0 0 0.3 0.3 {}
-T {OTA: NMOS pair, PMOS mirror, NMOS tail} 0 -120 0 0 0.4 0.4 {}
-C {iopin.sym} -200 0 0 0 {name=p0 lab=VIN}
-C {iopin.sym} -200 40 0 0 {name=p1 lab=VSS}
-C {ipin.sym} -200 80 0 0 {name=p2 lab=FB}
-C {ipin.sym} -200 120 0 0 {name=p3 lab=VREF}
-C {iopin.sym} -200 160 0 0 {name=p4 lab=MIR}
-C {opin.sym} -200 200 0 0 {name=p5 lab=GATE}
-C {ipin.sym} -200 240 0 0 {name=p6 lab=NB}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 0 0 0 {name=M1
-w=8u
-l=2u
-ng=2
-m=1
-model=sg13_hv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 120 -30 0 0 {name=l1 lab=MIR}
-C {lab_pin.sym} 80 0 0 0 {name=l2 lab=FB}
-C {lab_pin.sym} 120 30 0 0 {name=l3 lab=TAIL}
-C {lab_pin.sym} 120 0 0 0 {name=l4 lab=VSS}
-T {gm/ID near 10, VGS leaves the tail 0.2 V at ss -20 C} 160 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 460 0 0 0 {name=M2
-w=8u
-l=2u
-ng=2
-m=1
-model=sg13_hv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 480 -30 0 0 {name=l5 lab=GATE}
-C {lab_pin.sym} 440 0 0 0 {name=l6 lab=VREF}
-C {lab_pin.sym} 480 30 0 0 {name=l7 lab=TAIL}
-C {lab_pin.sym} 480 0 0 0 {name=l8 lab=VSS}
-T {matched to M1} 520 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 820 0 0 0 {name=M3
+T {OTA, NMOS pair with PMOS mirror load and NMOS tail} -200 -500 0 0 0.4 0.4 {}
+T {gm/ID about 10, VGS leaves the tail
+0.2 V at ss and -20 C} 120 -125 0 1 0.2 0.2 {}
+T {matched to M1} 520 -125 0 0 0.2 0.2 {}
+T {VDSAT about 0.25 V, so GATE can
+rise to VIN - 0.4 V at no load} 100 -335 0 1 0.2 0.2 {}
+T {matched to M3} 540 -340 0 0 0.2 0.2 {}
+T {10 uA, five NB units} 400 -45 0 0 0.2 0.2 {}
+N -200 -380 120 -380 {lab=VIN}
+N 120 -380 180 -380 {lab=VIN}
+N 180 -380 460 -380 {lab=VIN}
+N 460 -380 520 -380 {lab=VIN}
+N 180 -380 180 -330 {lab=VIN}
+N 460 -380 460 -330 {lab=VIN}
+N 120 -300 180 -300 {lab=VIN}
+N 120 -380 120 -300 {lab=VIN}
+N 460 -300 520 -300 {lab=VIN}
+N 520 -380 520 -300 {lab=VIN}
+N 220 -300 260 -300 {lab=MIR}
+N 260 -300 420 -300 {lab=MIR}
+N 260 -300 260 -240 {lab=MIR}
+N 180 -270 180 -240 {lab=MIR}
+N 180 -240 260 -240 {lab=MIR}
+N 180 -240 180 -210 {lab=MIR}
+N 180 -210 180 -170 {lab=MIR}
+N -200 -210 180 -210 {lab=MIR}
+N 460 -270 460 -240 {lab=GATE}
+N 460 -240 460 -170 {lab=GATE}
+N 460 -240 600 -240 {lab=GATE}
+N -200 -140 140 -140 {lab=FB}
+N 500 -140 600 -140 {lab=VREF}
+N 180 -140 220 -140 {lab=VSS}
+N 420 -140 460 -140 {lab=VSS}
+N 180 -110 180 -80 {lab=TAIL}
+N 460 -110 460 -80 {lab=TAIL}
+N 180 -80 320 -80 {lab=TAIL}
+N 320 -80 460 -80 {lab=TAIL}
+N 320 -80 320 -50 {lab=TAIL}
+N -200 -20 280 -20 {lab=NB}
+N 320 -20 380 -20 {lab=VSS}
+N 380 -20 380 60 {lab=VSS}
+N 320 10 320 60 {lab=VSS}
+N -200 60 320 60 {lab=VSS}
+N 320 60 380 60 {lab=VSS}
+C {iopin.sym} -200 -380 0 1 {name=p1 lab=VIN}
+C {iopin.sym} -200 60 0 1 {name=p2 lab=VSS}
+C {ipin.sym} -200 -140 0 0 {name=p3 lab=FB}
+C {ipin.sym} 600 -140 0 1 {name=p4 lab=VREF}
+C {iopin.sym} -200 -210 0 1 {name=p5 lab=MIR}
+C {opin.sym} 600 -240 0 0 {name=p6 lab=GATE}
+C {ipin.sym} -200 -20 0 0 {name=p7 lab=NB}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -300 0 1 {name=M3
 w=32u
 l=2u
 ng=4
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 840 30 0 0 {name=l9 lab=MIR}
-C {lab_pin.sym} 800 0 0 0 {name=l10 lab=MIR}
-C {lab_pin.sym} 840 -30 0 0 {name=l11 lab=VIN}
-C {lab_pin.sym} 840 0 0 0 {name=l12 lab=VIN}
-T {VDSAT near 0.25 V so GATE can rise to VIN - 0.4 V at no load} 880 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1180 0 0 0 {name=M4
+C {sg13g2_pr/sg13_hv_pmos.sym} 440 -300 0 0 {name=M4
 w=32u
 l=2u
 ng=4
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 1200 30 0 0 {name=l13 lab=GATE}
-C {lab_pin.sym} 1160 0 0 0 {name=l14 lab=MIR}
-C {lab_pin.sym} 1200 -30 0 0 {name=l15 lab=VIN}
-C {lab_pin.sym} 1200 0 0 0 {name=l16 lab=VIN}
-T {matched to M3} 1240 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 200 0 0 {name=M5
+C {sg13g2_pr/sg13_hv_nmos.sym} 160 -140 0 0 {name=M1
+w=8u
+l=2u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 -140 0 1 {name=M2
+w=8u
+l=2u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 -20 0 0 {name=M5
 w=40u
 l=4u
 ng=5
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 120 170 0 0 {name=l17 lab=TAIL}
-C {lab_pin.sym} 80 200 0 0 {name=l18 lab=NB}
-C {lab_pin.sym} 120 230 0 0 {name=l19 lab=VSS}
-C {lab_pin.sym} 120 200 0 0 {name=l20 lab=VSS}
-T {10 uA, five NB units} 160 240 0 0 0.2 0.2 {}
+C {lab_pin.sym} 220 -140 2 0 {name=l1 lab=VSS}
+C {lab_pin.sym} 420 -140 0 0 {name=l2 lab=VSS}
+C {lab_wire.sym} 260 -80 0 0 {name=l3 lab=TAIL}

@@ -1,0 +1,48 @@
+import re
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# replica subcircuit in benches/sense.inc, and the cell and device it stands for
+REPLICAS = [("sense_mn1", "jial_bias", "XMN1"),
+            ("sense_tail", "jial_ota", "XM5"),
+            ("sense_m4", "jial_ota", "XM4")]
+
+
+def sizes(line):
+    return {key: value for key, value in re.findall(r"\b(w|l|ng)=(\S+)", line)}
+
+
+def subckt_lines(path, name):
+    lines, inside = [], False
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", name]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            return lines
+        elif inside:
+            lines.append(line)
+    raise AssertionError(f"no .subckt {name} in {path}")
+
+
+@pytest.mark.parametrize("replica, cell, device", REPLICAS)
+def test_replica_matches_its_device(replica, cell, device):
+    netlist = ROOT / "build" / f"{cell}.spice"
+    assert netlist.is_file(), "run make netlists first"
+    original = [line for line in subckt_lines(netlist, cell) if line.split()[0] == device]
+    copy = [line for line in subckt_lines(ROOT / "benches" / "sense.inc", replica)
+            if line.split()[0].lower() == "xm"]
+    assert len(original) == 1 and len(copy) == 1
+    assert sizes(copy[0]) == sizes(original[0])
+    assert set(sizes(copy[0])) == {"w", "l", "ng"}
+
+
+def test_subckt_lines_rejects_missing(tmp_path):
+    path = tmp_path / "x.spice"
+    path.write_text(".subckt a p\nx1 p q\n.ends\n")
+    assert subckt_lines(path, "a") == ["x1 p q"]
+    with pytest.raises(AssertionError):
+        subckt_lines(path, "nokit")
