@@ -102,3 +102,83 @@ saturated the injector holds its full 2 uA against the OTA, which leaves the out
   lengthened settling to 61 us, because the zero moved down with the injector's gm.
 
 The design keeps the 1 uA tails and no clamp.
+
+OTA tail and mirror near the triode edge
+----------------------------------------
+
+Read as VDS minus VDSAT from the operating point, the OTA tail (five NB units of w=2u
+l=4u, W/L of 2.5) came within 0.023 V of the triode edge at fast, where it carries 18 uA
+with a VDSAT of 0.35 V. The mirror's output device M4 (w=8u l=2u) had 0.081 V left at fast
+with no load, because GATE then sits only one pass-device VSG below VIN. We made every NB
+unit four times wider (w=8u l=4u, so the tail is w=40u in five fingers and the injector
+tails w=8u l=8u) and M3 and M4 four times wider (w=32u l=2u in four fingers). The currents
+are unchanged. From ``signoff sim`` of the reg bench on the schematic, the tail keeps
+0.156 V at fast and 0.195 V at tt, and M4 0.205 V at fast with no load.
+
+Supply rejection at 100 kHz
+---------------------------
+
+Above the crossover Cc holds GATE to VOUT, so the pass device sees the whole supply ripple
+as VSG and the loop has no gain left to fight it. Reaching 20 dB at 100 kHz and 5 mA needs a
+loop gain of about ten there, which is a crossover near 1 MHz at 5 mA. The output pole at
+5 mA lies near 13 MHz, so the room is there. We made three attempts, each from scratch runs
+of the psrr and loop benches on the schematic (``signoff sim``), first at tt and then at all
+three corners:
+
+- A load-following OTA tail. A replica of the pass device (w=12u l=0.5u, 1/80) fed an NMOS
+  mirror in parallel with the tail, which was cut to 6 uA, and the pair grew to w=80u l=2u
+  so that it stays near weak inversion at 30 uA a side. At tt the 100 kHz rejection rose to
+  20.3 dB with 65.7 dB at 1 kHz and 65.7 deg of margin at 5 mA. At 500 uA the phase below
+  the crossover fell to 30 deg under -180 deg (pm_low of -30 deg). The replica makes the
+  tail current a function of GATE, and any imbalance of the pair multiplies it, which puts
+  a conductance of either sign on GATE. It was negative there, so the OTA path gained a
+  right-half-plane pole near 1 Hz.
+- The same, with M4 6% wider than M3 so that the imbalance, and with it the conductance,
+  always has the restoring sign, and injector tails of 2 uA to carry the extra injection.
+  pm_low stayed above 7 deg at every corner and load, and the rejection at 100 kHz was
+  20.4 dB at tt, 19.8 dB at slow and 21.1 dB at fast. At slow and 5 mA the injection needed
+  exceeded its bound, so the OpAmp saturated, VOUT sat 1.6 mV low and the compound zero
+  could no longer be measured.
+- The same, with injector tails that also follow the replica (a tenth of the OTA's
+  load-following current), which kept the OpAmp linear at slow (compound zero 8.1 kHz).
+  The tails' common-mode current then reaches GATE through the wider M4, and pm_low fell
+  to -85 deg at tt and -88 deg at slow with 5 mA. The no-load operating point at slow did
+  not converge.
+
+None of the three keeps every other row, so the design keeps the fixed 10 uA tail. The best
+figure is 20.4 dB at tt and 19.8 dB at slow (the second attempt), and the row stays pending.
+A load-following bias still looks like the way to this row, but it needs an injector whose
+range scales with the tail without adding a common-mode path to GATE.
+
+Operating points on the extracted core
+--------------------------------------
+
+The reg, start-up and offset benches read the OTA tail's and M4's VDSAT and MN1's current
+from device probes. Extraction renumbers the core's devices, so those probes no longer
+exist, while its nets keep their schematic names. Each bench now holds replicas of these
+devices (``benches/sense.inc``), sized as the originals, whose terminals are driven by
+voltage-controlled sources from the core's nets. MN1 is a diode, so its replica carries
+exactly the reference current. A test in ``tests/test_benches.py`` holds the replicas to the
+sizes in the schematics.
+
+Output accuracy row
+-------------------
+
+The first form of the VOUT accuracy row printed VOUT itself in mV with a limit of 7.5 mV on
+its 3-sigma spread. The 3sigma statistic judges the mean plus and minus 3 sigma against the
+row's limits, so it read 2490.9 to 2502.1 mV against 7.5 mV. The offset bench now prints
+VOUT less 2.496 V, and the row holds that band within plus and minus 7.5 mV, which is the
+accuracy a user sees (the mean's own error included).
+
+Leaf schematics redrawn
+-----------------------
+
+The leaf cells were first written as grids of unconnected symbols from text descriptions.
+jial_ota, jial_opamp, jial_bias and jial_pass are now drawn by hand in xschem, and
+``cells/arrays.py`` writes the divider and capacitor arrays directly as schematics. We
+checked the new netlists once against those of the generated schematics, saved before the
+change. A script compared each ``build/CELL.spice`` line by line: the ``.subckt`` line and
+port order, and for every device its name, terminal nets, model and parameters. All six
+cells match device for device and net for net (142 devices), and sorted line by line every
+netlist and the core's LVS netlist are identical. Only the order of the device lines
+changed.

@@ -103,10 +103,11 @@ last sign-off run and needs matplotlib.
 
 | folder | contents |
 |---|---|
-| `cells/` | leaf cells: `*.cell` descriptions, the xschem schematics `cells/draw.py` writes from them, and `cells/arrays.py` for the divider and capacitor arrays |
-| `spice/` | `jial_erramp`, `jial_core` and `jial_ldo`, hand-written SPICE with estimated wire loads |
+| `cells/` | leaf cells as xschem schematics: jial_ota, jial_opamp, jial_bias and jial_pass drawn by hand, jial_divider and jial_cout written by `cells/arrays.py` |
+| `spice/` | `jial_erramp`, `jial_core` and `jial_ldo`, hand-written SPICE; jial_ldo carries the estimated wire loads of the nets outside the drawn core |
+| `layout/` | `jial_core.py`, the KLayout script of the drawn core, and `rulecheck.py`, which measures LU.b and the wide-metal space on its GDS |
 | `benches/` | one ngspice deck a bench, and the crossing runs |
 | `jialmeas/` | measurement code read by the benches' post scripts |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (`jial.toml` for the regulator, `jial_core.toml` for the drawn core), the locked limits and the pending list |
 | `tests/` | pytest cases and the planted faults |
 | `doc/` | design notes, the review table and the crossing results |
