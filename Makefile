@@ -6,7 +6,7 @@ PYTHON ?= python3
 NETLISTS := $(CELLS:%=build/%.spice) build/jial_core.spice
 GDS := build/gds/jial_core.gds
 
-.PHONY: all deps netlists gds test signoff tt crossings clean
+.PHONY: all deps netlists gds test signoff tt crossings pictures clean
 all: netlists gds
 
 netlists: $(NETLISTS)
@@ -54,3 +54,8 @@ clean:
 
 crossings: deps netlists gds
 	benches/crossings.sh
+
+# the layout picture from the GDS, and the main curves from the last sign-off run (needs matplotlib)
+pictures: deps gds
+	$(PYTHON) layout/picture.py build/gds/jial_core.gds doc/jial_core.png
+	$(PYTHON) doc/plots.py

@@ -1,6 +1,5 @@
 Jial dropout at 5 mA
-.param vref=1.2 iload=5m ccol=0
-.include spice/jial_ldo.spice
+.param vref=1.2 iload=5m ccol=0 vtop=3.3
 
 * SUPPLY AND REFERENCE
 vsup vsrc 0 {vdd}
@@ -9,7 +8,8 @@ vrefsrc vrsrc 0 {vref}
 rref vrsrc vref 1k
 
 * REGULATOR AND LOAD
-xdut vin 0 vref vout jial_ldo
+.include benches/regulator.inc
+.include benches/nodeset.inc
 iload vout 0 5m
 ccol vout 0 {ccol}
 

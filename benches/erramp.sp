@@ -1,5 +1,5 @@
 Jial compound error amplifier transconductance
-.param vref=1.2 iload=5m ccol=0
+.param vref=1.2 iload=5m ccol=0 vtop={vdd}
 
 * SUPPLY AND REFERENCE
 vsup vsrc 0 {vdd}
@@ -16,6 +16,9 @@ xdivider vout fb 0 jial_divider
 xcout vout 0 jial_cout
 iload vout 0 {iload}
 ccol vout 0 {ccol}
+
+.include benches/nodeset.inc
+.nodeset v(fbin)=1.2
 cw_gate gate 0 150f
 
 lbreak fb fbin 1g

@@ -1,6 +1,5 @@
 Jial line regulation
-.param vref=1.2 iload=50u ccol=0
-.include spice/jial_ldo.spice
+.param vref=1.2 iload=50u ccol=0 vtop=3.3
 
 * SUPPLY AND REFERENCE
 vsup vsrc 0 {vdd}
@@ -9,13 +8,14 @@ vrefsrc vrsrc 0 {vref}
 rref vrsrc vref 1k
 
 * REGULATOR AND LOAD
-xdut vin 0 vref vout jial_ldo
+.include benches/regulator.inc
+.include benches/nodeset.inc
 iload vout 0 {iload}
 ccol vout 0 {ccol}
 
 .control
 save v(vout)
-dc vsup 3.0 3.3 0.01
+dc vsup 3.3 3.0 -0.01
 wrdata line.txt v(vout)
 .endc
 .end

@@ -1,6 +1,5 @@
 Jial load regulation
-.param vref=1.2 iload=50u ccol=0
-.include spice/jial_ldo.spice
+.param vref=1.2 iload=50u ccol=0 vtop={vdd}
 
 * SUPPLY AND REFERENCE
 vsup vsrc 0 {vdd}
@@ -9,7 +8,8 @@ vrefsrc vrsrc 0 {vref}
 rref vrsrc vref 1k
 
 * REGULATOR AND LOAD
-xdut vin 0 vref vout jial_ldo
+.include benches/regulator.inc
+.include benches/nodeset.inc
 iload vout 0 {iload}
 ccol vout 0 {ccol}
 

@@ -1,5 +1,5 @@
 Jial loop gain with a Tian probe
-.param vref=1.2 iload=50u ccol=0
+.param vref=1.2 iload=50u ccol=0 vtop={vdd}
 
 * SUPPLY AND REFERENCE
 vsup vsrc 0 {vdd}
@@ -19,6 +19,9 @@ cw_fb fb 0 40f
 cw_vref vref 0 40f
 iload vout 0 {iload}
 ccol vout 0 {ccol}
+
+.include benches/nodeset.inc
+.nodeset v(vfbtop)=2.496
 
 * TIAN PROBE
 vprobe vout vfbtop dc 0 ac 1

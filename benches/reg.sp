@@ -1,6 +1,5 @@
 Jial regulation at one load
-.param vref=1.2 iload=50u ccol=0
-.include spice/jial_ldo.spice
+.param vref=1.2 iload=50u ccol=0 vtop={vdd}
 
 * SUPPLY AND REFERENCE
 vsup vsrc 0 {vdd}
@@ -9,26 +8,27 @@ vrefsrc vrsrc 0 {vref}
 rref vrsrc vref 1k
 
 * REGULATOR AND LOAD
-xdut vin 0 vref vout jial_ldo
+.include benches/regulator.inc
+.include benches/nodeset.inc
 iload vout 0 {iload}
 ccol vout 0 {ccol}
 
 * OPERATING-POINT REPLICAS
 .include benches/sense.inc
-xsmn1 xdut.xcore.xbias.nref sense_mn1
-xstail xdut.xcore.nb xdut.xcore.xerramp.xota.tail sense_tail
-xsm4 vin xdut.xcore.xerramp.mir xdut.gate sense_m4
+xsmn1 xcore.xbias.nref sense_mn1
+xstail xcore.nb xcore.xerramp.xota.tail sense_tail
+xsm4 vin xcore.xerramp.mir gate sense_m4
 
 .control
 op
 echo "vout_v = $&v(vout)"
-let tail = v(xdut.xcore.xerramp.xota.tail) - @n.xstail.xm.nsg13_hv_nmos[vdss]
+let tail = v(xcore.xerramp.xota.tail) - @n.xstail.xm.nsg13_hv_nmos[vdss]
 echo "ota_tail_headroom_v = $&tail"
-let mirror = v(vin) - v(xdut.gate) - @n.xsm4.xm.nsg13_hv_pmos[vdss]
+let mirror = v(vin) - v(gate) - @n.xsm4.xm.nsg13_hv_pmos[vdss]
 echo "mirror_headroom_v = $&mirror"
-let optail = v(vin) - v(xdut.xcore.xerramp.xopamp.tp)
+let optail = v(vin) - v(xcore.xerramp.xopamp.tp)
 echo "opamp_tail_vds_v = $&optail"
-let headroom = v(vin) - v(vout) - @n.xdut.xpass.xmp.nsg13_hv_pmos[vdss]
+let headroom = v(vin) - v(vout) - @n.xpass.xmp.nsg13_hv_pmos[vdss]
 echo "pass_headroom_v = $&headroom"
 let ibias = 1e6 * @n.xsmn1.xm.nsg13_hv_nmos[ids]
 echo "ibias_ua = $&ibias"

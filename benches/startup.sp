@@ -1,6 +1,8 @@
 Jial start-up, from a supply ramp and from the zero-current state
 .param vref=1.2 iload=50u ccol=0
-.include spice/jial_ldo.spice
+
+* The blocks and wire loads of jial_ldo are placed here for both starts, so that the core's inner
+* nets can be reached by their schematic names on the extracted core as well.
 
 * RAMP START
 * VIN rises from 0 in 10 us while VREF is already present, which gives the larger overshoot.
@@ -9,7 +11,13 @@ vsup vsrc 0 pwl(0 0 10u {vdd})
 rsup vsrc vin 1
 vrefsrc vrsrc 0 {vref}
 rref vrsrc vref 1k
-xdut vin 0 vref vout jial_ldo
+xcore vin 0 fb vref gate jial_core
+xpass vin vout gate jial_pass
+xdivider vout fb 0 jial_divider
+xcout vout 0 jial_cout
+cw_gate gate 0 150f
+cw_fb fb 0 40f
+cw_vref vref 0 40f
 rload vout 0 {2.496 / iload}
 ccol vout 0 {ccol}
 
@@ -20,12 +28,18 @@ vsupz vsrcz 0 {vdd}
 rsupz vsrcz vinz 1
 vrefz vrsrcz 0 {vref}
 rrefz vrsrcz vrefz 1k
-xzero vinz 0 vrefz voutz jial_ldo
+xcorez vinz 0 fbz vrefz gatez jial_core
+xpassz vinz voutz gatez jial_pass
+xdividerz voutz fbz 0 jial_divider
+xcoutz voutz 0 jial_cout
+cw_gatez gatez 0 150f
+cw_fbz fbz 0 40f
+cw_vrefz vrefz 0 40f
 rloadz voutz 0 {2.496 / iload}
 ccolz voutz 0 {ccol}
-.ic v(xzero.xcore.xbias.nref)=0 v(xzero.xcore.xbias.pmir)={vdd}
-.ic v(xzero.xcore.nb)=0 v(xzero.xcore.pb)={vdd}
-.ic v(xzero.gate)={vdd} v(voutz)=0
+.ic v(xcorez.xbias.nref)=0 v(xcorez.xbias.pmir)={vdd}
+.ic v(xcorez.nb)=0 v(xcorez.pb)={vdd}
+.ic v(gatez)={vdd} v(voutz)=0
 
 * With the reference held off, the zero-state copy's amplifier nodes float at the operating point,
 * which then fails to converge. 1 TOhm to ground on every node gives them a value and draws pA.
@@ -33,8 +47,8 @@ ccolz voutz 0 {ccol}
 
 * REFERENCE CURRENT REPLICAS
 .include benches/sense.inc
-xsmn1 xdut.xcore.xbias.nref sense_mn1
-xsmn1z xzero.xcore.xbias.nref sense_mn1
+xsmn1 xcore.xbias.nref sense_mn1
+xsmn1z xcorez.xbias.nref sense_mn1
 
 .control
 save v(vout) @n.xsmn1.xm.nsg13_hv_nmos[ids] @n.xsmn1z.xm.nsg13_hv_nmos[ids]

@@ -10,7 +10,7 @@ Compound zero above its budget
 
 The first injector had 270 kOhm (rhigh 0.5 um by 100 um) between its sources, which put
 the compound zero at 20.4 kHz at tt against the 16.7 kHz budget (a sixth of the 100 kHz
-crossover). The injector's transconductance was about 6 uS. We lengthened the resistor to
+crossover). The injector's transconductance was about 6 uS. The resistor was lengthened to
 150 um (400 kOhm), which gives about 4.5 uS and a zero of 14 kHz at tt, 9.7 kHz at slow and
 22 kHz at fast. The phase margin at 50 uA rose by about 3 deg.
 
@@ -20,8 +20,8 @@ Offset of a degenerated OpAmp pair
 The plan lowered the OpAmp's first-stage gm by degenerating its input pair with rhigh. Worked
 through, the resistor mismatch adds I*R times its spread to the offset: for the gm the plan
 asked for, 0.5 V across resistors of 0.6% spread gives about 3 mV, which alone breaks the 2 mV
-row. An NMOS pair with that drop would also leave its tail under 0.2 V at ss -20 C. We kept
-the OpAmp pair undegenerated and PMOS (no body effect, 4.5 mV um against 7 mV um), loaded it
+row. An NMOS pair with that drop would also leave its tail under 0.2 V at ss -20 C. The design
+keeps the OpAmp pair undegenerated and PMOS (no body effect, 4.5 mV um against 7 mV um), loaded it
 with a long, low-gm/ID NMOS mirror, and put the degeneration in the injector instead, where
 no DC current flows through the resistor at balance. The 40-sample offset sigma is 0.81 mV.
 
@@ -72,7 +72,7 @@ output follows VIN once it passes 2.496 V and peaks 442 to 492 mV high at tt and
 The cause is the supply rejection above the crossover, 1.5 to 5 dB at 100 kHz: Cc holds the
 gate to VOUT rather than to VIN, and the OTA's 10 uA slews the 29 pF of Cc at about 0.3 V/us,
 no faster than the 10 us ramp. The locked start-up rows are still met, because the output
-settles within 35 us. We tried three changes in scratch runs of the start-up bench with VREF
+settles within 35 us. Three changes were tried in scratch runs of the start-up bench with VREF
 present, at tt and fast with 50 uA and 100 pF:
 
 - A dead-zone boost: an NMOS pair at FB and VREF on one 2 uA NB unit, whose FB-side current
@@ -92,7 +92,7 @@ Settling at slow
 At slow and 5 mA the output enters 1% 34.8 us after the ramp starts. While the OpAmp is
 saturated the injector holds its full 2 uA against the OTA, which leaves the output about
 2% high, and once the OpAmp is linear the rest decays with the compound zero's time constant
-(about 16 us at slow). We tried, at slow and 5 mA:
+(about 16 us at slow). Tried at slow and 5 mA:
 
 - A diode clamp across C_M (two NMOS, w=1u l=1u): settling stayed at 34.8 us, and recovery
   from 2.3 V slowed from 24.1 us to 28.9 us.
@@ -109,9 +109,9 @@ OTA tail and mirror near the triode edge
 Read as VDS minus VDSAT from the operating point, the OTA tail (five NB units of w=2u
 l=4u, W/L of 2.5) came within 0.023 V of the triode edge at fast, where it carries 18 uA
 with a VDSAT of 0.35 V. The mirror's output device M4 (w=8u l=2u) had 0.081 V left at fast
-with no load, because GATE then sits only one pass-device VSG below VIN. We made every NB
-unit four times wider (w=8u l=4u, so the tail is w=40u in five fingers and the injector
-tails w=8u l=8u) and M3 and M4 four times wider (w=32u l=2u in four fingers). The currents
+with no load, because GATE then sits only one pass-device VSG below VIN. Every NB unit is
+now four times wider (w=8u l=4u, so the tail is w=40u in five fingers and the injector
+tails w=8u l=8u), and so are M3 and M4 (w=32u l=2u in four fingers). The currents
 are unchanged. From ``signoff sim`` of the reg bench on the schematic, the tail keeps
 0.156 V at fast and 0.195 V at tt, and M4 0.205 V at fast with no load.
 
@@ -121,7 +121,7 @@ Supply rejection at 100 kHz
 Above the crossover Cc holds GATE to VOUT, so the pass device sees the whole supply ripple
 as VSG and the loop has no gain left to fight it. Reaching 20 dB at 100 kHz and 5 mA needs a
 loop gain of about ten there, which is a crossover near 1 MHz at 5 mA. The output pole at
-5 mA lies near 13 MHz, so the room is there. We made three attempts, each from scratch runs
+5 mA lies near 13 MHz, so the room is there. Three attempts were made, each from scratch runs
 of the psrr and loop benches on the schematic (``signoff sim``), first at tt and then at all
 three corners:
 
@@ -175,10 +175,71 @@ Leaf schematics redrawn
 
 The leaf cells were first written as grids of unconnected symbols from text descriptions.
 jial_ota, jial_opamp, jial_bias and jial_pass are now drawn by hand in xschem, and
-``cells/arrays.py`` writes the divider and capacitor arrays directly as schematics. We
-checked the new netlists once against those of the generated schematics, saved before the
+``cells/arrays.py`` writes the divider and capacitor arrays directly as schematics. The
+new netlists were checked once against those of the generated schematics, saved before the
 change. A script compared each ``build/CELL.spice`` line by line: the ``.subckt`` line and
 port order, and for every device its name, terminal nets, model and parameters. All six
 cells match device for device and net for net (142 devices), and sorted line by line every
 netlist and the core's LVS netlist are identical. Only the order of the device lines
 changed.
+
+Drawing the core
+----------------
+
+The core is drawn by ``layout/jial_core.py`` in 152.6 um by 154.7 um (23,609 um2, the
+figure ``jial_core.area_um2`` of ``signoff run signoff/jial_core.toml``). The beta
+multiplier's array takes the bottom 57 um, the OTA, injector and OpAmp sit above it, the
+two 57 um C_M units lie side by side on top, and RD runs along the top edge. These problems were met on the way to a
+clean DRC and an LVS match:
+
+- Dummy fingers first had their gates unconnected, and LVS counted them as extra devices.
+  Gate, drain and source of every dummy are now joined to its rail on Metal1, and LVS drops
+  them as shorted.
+- PMOS cells placed 0.6 um apart left a pSD gap under 0.31 um (pSD.b). The gap is filled
+  with pSD.
+- The inner source and drain strips of the 0.3 um pull-up stack were too small for the
+  Metal1 area rule (M1.d, seven errors). They are lengthened to 0.6 um.
+- A via placed 0.2 um beside a strip of its own net left a 0.06 um notch (M1.b, M2.b). Vias
+  now sit on the strip itself.
+- The VIN riser's via missed the ntap1 Metal1, which starts 0.16 um in from the tap's end,
+  so LVS found the OTA's NWell as a net of its own. The via sits on the tap's metal now.
+- A finger's outer strip lies outside the poly span, so a gate bar drawn only over the poly
+  missed the diode joins. Gate bars span the strips of the fingers they join.
+- The ntap1 cell draws nBuLay around itself, so it is made 1 um wide (NBL.a).
+- One ThickGateOx shape covers every device and tap, which keeps the TGO spacing rules out
+  of play.
+- RD (0.5 um by 150 um) was first fifteen 10 um rhigh segments in series, which LVS merges
+  back into one resistor. It is now one straight resistor (see the operating point of the
+  extracted core below).
+
+LU.b and wide-metal space on the core
+-------------------------------------
+
+``layout/rulecheck.py`` measures two of the kit's rules on the core's GDS. The signoff
+command takes a command bench's figures only when the command reads the netlist it
+simulates, and this script reads the GDS, so its two rows in ``signoff/jial_core.toml`` stay
+open with a reason starting 'tool:'. ``tests/test_layout_rules.py`` holds the same limits on
+the built GDS, and ``.ci/run`` prints the figures. On the drawn core the farthest N+ point
+lies 11.5 um from a substrate tie (LU.b allows 20 um), and no space beside a wide line is
+under its rule.
+
+Operating point of the extracted core
+-------------------------------------
+
+The first sign-off run on the extracted core failed about half of its DC and AC rows (load
+regulation 6% at slow, line regulation 3%/V at tt, 11.6 deg of phase margin at tt with no
+load and 100 pF) while the transients passed. Newton's operating point did not converge, and
+ngspice fell back to a transient operating point that leaves the compound amplifier
+unsettled. A full set of node voltages from the schematic's solution, given as ``.nodeset``,
+made the extracted core converge to the same solution as the schematic (50.65 deg against
+50.59 deg), so the circuit is the same and only the start was missing. Two changes followed:
+
+- The benches that take an operating point place the regulator's blocks at the top level
+  (``benches/regulator.inc``, which a test holds equal to jial_ldo), because the signoff
+  command renames the extracted core's inner nets only below an instance of the core in the
+  deck, and include ``benches/nodeset.inc``, the schematic's tt solution as a start.
+  Nets that follow VIN start from the supply of the analysis' first point, so the line sweep
+  now runs from 3.3 V down to 3.0 V.
+- RD was first drawn as fifteen 10 um rhigh segments. The extracted segments made Newton
+  fail more often (two segments failed too, three and five did not), so RD is one straight
+  150 um rhigh along the top edge of the core, as in the schematic.

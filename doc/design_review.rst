@@ -26,8 +26,8 @@ Review of the plan
        1.2 V reference, so its tail would sit below ground.
      - Pair w=8u l=2u ng=2 at gm/ID near 10. Tail VDS is 0.36 V at tt, 0.335 V at slow and
        0.30 V at ss -20 C with res bcs. Cc of 29.4 pF sets the crossover near 110 kHz at tt.
-     - Row ``ota_tail`` at every corner, rows ``pm`` and ``gain_margin``, crossing run
-       (``make crossings``).
+     - Row ``ota_tail_headroom`` at every corner (VDS minus VDSAT since the review of the
+       first build, D4), rows ``pm`` and ``gain_margin``, crossing run (``make crossings``).
    * - R2
      - high
      - C_M hung on MIR turns the second-stage device into a diode beside the mirror and feeds
@@ -102,10 +102,12 @@ Second review of the plan
      - Phase margin, load and line regulation and PSRR bind on the extracted core, but a
        configuration of kind models judges them on the schematic. A layout that costs 7 deg
        would go unseen.
-     - Not built yet. When jial_core is drawn, an analog configuration will place the
-       extracted core in jial_ldo for the loop, load, line and psrr benches under the same
-       limits.
-     - ``extracted_rows`` and ``jial_core_layout`` in ``signoff/pending``.
+     - Fixed. jial_core is drawn and ``signoff/jial.toml`` gives it its layout key, so every
+       bench simulates its extracted netlist; pass device, divider and output capacitor stay
+       schematics, as the specification has it. ``signoff/jial_core.toml`` holds DRC, LVS
+       and extraction of the core.
+     - Rows ``pm``, ``load_reg``, ``line_reg``, ``psrr_1k`` in ``signoff run
+       signoff/jial.toml``; ``signoff run signoff/jial_core.toml``.
    * - Q2
      - medium
      - The crossings left out ff 85 C at 3.0 V, ss -20 C with res bcs (bias back near tt while
@@ -163,3 +165,67 @@ Review of the changed plan
      - In the zero-state start GATE floats at the operating point, so VOUT starts near VIN.
      - Fixed. That copy starts with GATE at VIN and VOUT at 0 V.
      - Row ``startup_bias``.
+
+Review of the first build
+-------------------------
+
+The first build was read against the specification after it regulated at every corner. Five
+faults were found, each with a failing case. Figures in the fix column are from ``signoff
+run signoff/jial.toml`` on the extracted core unless the text says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix or reason for none
+     - test or run
+   * - D1
+     - high
+     - The leaf schematics were written by a script from text descriptions as grids of
+       unconnected symbols, each pin with a net label, so the real source was a home-made
+       netlist format and the script a general schematic writer.
+     - Fixed. jial_ota, jial_opamp, jial_bias and jial_pass are drawn by hand in xschem;
+       ``cells/arrays.py`` writes only the regular divider and capacitor arrays, and says so
+       in their first text line. The new netlists were compared once with the old, device
+       for device and net for net (``doc/design_notes.rst``, leaf schematics redrawn).
+     - ``tests/test_cells.py``; LVS of the drawn core against these netlists.
+   * - D2
+     - high
+     - Below the crossover the loop's phase came within 2.8 deg of -180 deg (tt, 500 uA,
+       near 355 Hz, |T| of 82 dB). When the OpAmp saturates its gain falls, and the crossover
+       could move into that band: the loop is close to conditional stability.
+     - The least phase plus 180 deg below the crossover is printed as ``loop.pm_low_deg``
+       and held above 0 at every corner, load and capacitance. It reads 2.76 to 6.18 deg
+       (least at tt, 500 uA, 100 pF). The loop itself is unchanged; the row holds it on
+       the extracted core.
+     - Row ``pm_low``; ``tests/test_measure.py`` cases on loops with a known dip below
+       -180 deg.
+   * - D3
+     - high
+     - Accuracy is the product's selling point, but the offset row saw only the amplifier:
+       the divider's mismatch and the mean error of VOUT were in no row.
+     - VOUT less 2.496 V over 40 fixed-seed mismatch samples at tt, divider and every block
+       included, held within plus and minus 7.5 mV (0.3%) at its mean plus and minus 3
+       sigma. It reads -5.47 to +5.98 mV.
+     - Row ``vout_spread``.
+   * - D4
+     - high
+     - The OTA tail's VDSAT is 0.26 V at tt and 0.35 V at fast, so a row on VDS above 0.2 V
+       let the tail sit 0.023 V from the triode edge at fast with 50 uA, and M4 0.081 V at
+       fast with no load.
+     - Every NB unit and M3, M4 four times wider at the same currents. VDS minus VDSAT of
+       the tail is at least 0.155 V (fast, 5 mA) and of M4 at least 0.205 V (fast, no load).
+     - Rows ``ota_tail_headroom`` and ``mirror_headroom`` from 0 to 5 mA at every corner;
+       crossing run (``make crossings``).
+   * - D5
+     - medium
+     - Supply rejection at 100 kHz and 5 mA is 1.5 to 5.1 dB against the 20 dB stretch row,
+       and the same hole lets a fast supply edge through to VOUT.
+     - Three attempts with a load-following OTA bias, recorded in ``doc/design_notes.rst``
+       (supply rejection at 100 kHz). The best reached 20.4 dB at tt and 19.8 dB at slow in
+       scratch runs on the schematic, but each broke another row (pm_low, or the injector's
+       range at slow), so none is kept and the architecture is unchanged.
+     - Stretch row ``psrr_100k``, listed in ``signoff/pending`` with its best figure.

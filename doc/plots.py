@@ -20,7 +20,7 @@ SIZE = (6.4, 4.0)
 
 def finish(figure, axis, title, name, ncol=2):
     axis.legend(fontsize=7, ncol=ncol)
-    axis.set_title(f"{title} (schematic, signoff run)", fontsize=9)
+    axis.set_title(f"{title} (extracted core, signoff run)", fontsize=9)
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / name, dpi=90)
 

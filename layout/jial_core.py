@@ -381,23 +381,19 @@ vertical(3, m9.poly(0)[0] + 0.5, m9_bar, VREF_Y)
 via(m9.poly(0)[0] + 0.5, VREF_Y, 3, 4)
 
 # DEGENERATION RESISTOR RD
-# Fifteen 10 um segments in series, so the two ends fall on opposite sides.
-segments = [50.0 + 1.4 * k for k in range(15)]
-for x in segments:
-    pcell("rhigh", x, 62.5, w="0.5u", l="10u", b="0")
-for k in range(14):
-    y = 72.78 if k % 2 == 0 else 62.22
-    horizontal(1, segments[k] + 0.02, segments[k + 1] + 0.48, y, 0.26)
-via(segments[0] + 0.25, 62.22, 1, 2)
-horizontal(2, SA_X, segments[0] + 0.25, 62.22)
-via(segments[-1] + 0.25, 72.78, 1, 2)
-horizontal(2, SB_X, segments[-1] + 0.25, 72.78)
-for x, y1, y2 in ((SA_X, 62.22, 76.0), (SB_X, 63.0, 74.0)):
+# One straight 150 um rhigh along the top edge, above the capacitors. Drawn as short segments
+# it was extracted as fifteen devices, and the regulator's operating point stopped converging.
+RD_Y = 153.75
+pcell("rhigh", 151.5, 153.5, 1, w="0.5u", l="150u", b="0")
+via(1.22, RD_Y, 1, 2)
+via(151.78, RD_Y, 1, 2)
+horizontal(2, 1.22, SA_X, RD_Y)
+horizontal(2, SB_X, 151.78, RD_Y)
+for x, y1, y2 in ((SA_X, 63.0, 76.0), (SB_X, 63.0, 74.0)):
     via(x, y1, 2, 3)
     via(x, y2, 2, 3)
-    vertical(3, x, y1, y2)
-via(SA_X, 63.0, 2, 3)
-via(SB_X, 72.78, 2, 3)
+    via(x, RD_Y, 2, 3)
+    vertical(3, x, y1, RD_Y)
 
 # OPAMP MIRROR STACKS M3 M4
 # Y, Y1, Y2, VSS, X2, X1, X in one active area, all six gates on Y.

@@ -46,3 +46,21 @@ def test_subckt_lines_rejects_missing(tmp_path):
     assert subckt_lines(path, "a") == ["x1 p q"]
     with pytest.raises(AssertionError):
         subckt_lines(path, "nokit")
+
+
+def instance_lines(lines):
+    """Instance and wire-load lines, lower case, with the subcircuit's port names as the bench's nodes."""
+    ports = {"VIN": "vin", "VSS": "0", "VREF": "vref", "VOUT": "vout", "FB": "fb", "GATE": "gate"}
+    kept = []
+    for line in lines:
+        words = line.split()
+        if words and words[0][0].lower() in "xc":
+            kept.append(" ".join(ports.get(word, word).lower() for word in words))
+    return sorted(kept)
+
+
+def test_bench_regulator_is_jial_ldo():
+    ldo = subckt_lines(ROOT / "spice" / "jial_ldo.spice", "jial_ldo")
+    bench = (ROOT / "benches" / "regulator.inc").read_text().splitlines()
+    assert instance_lines(bench) == instance_lines(ldo)
+    assert len(instance_lines(bench)) == 7
