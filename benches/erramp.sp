@@ -7,30 +7,44 @@ rsup vsrc vin 1
 vrefsrc vrsrc 0 {vref}
 rref vrsrc vref 1k
 
-* ERROR AMPLIFIER IN THE REGULATOR
-* The loop is closed at DC through lbreak and opened for AC at the amplifier's FB input.
-* cshort holds GATE at AC ground, so its current is the amplifier's output current.
-xcore vin 0 fbin vref gate jial_core
+* ERROR AMPLIFIER IN THE CLOSED REGULATOR
+* The loop stays closed, so the operating point is the regulator's own. vinj, in series between
+* the divider and the amplifier's FB input, and iinj, a current into GATE, drive it in turn.
+* vsense carries the amplifier's output current. With VIN and VREF quiet the amplifier is a
+* two-port, i = Gm v(fbin) - Yo v(gate), and the two runs give Gm with GATE at AC ground,
+* the short-circuit transconductance.
+xcore vin 0 fbin vref gout jial_core
+vsense gout gate 0
 xpass vin vout gate jial_pass
 xdivider vout fb 0 jial_divider
 xcout vout 0 jial_cout
 iload vout 0 {iload}
 ccol vout 0 {ccol}
+vinj fbin fb dc 0 ac 1
+iinj 0 gate dc 0 ac 0
 
-.include benches/nodeset.inc
-.nodeset v(fbin)=1.2
 cw_gate gate 0 150f
 
-lbreak fb fbin 1g
-cinject fbin acin 1
-vinject acin 0 dc 0 ac 1
-cshort gate gate_ac 1
-vsense gate_ac 0 0
-
+* Operating point from a 1 ms transient (optran) that starts from rest with VIN at its supply,
+* long enough for the loop to settle to within 0.1 uV of the DC solution. Newton, gmin and source
+* stepping are off: on the extracted core at VIN 3.0 V they fail and leave NaN behind, and the
+* default 10 us transient stops unsettled. With VIN at zero too, the supply's step through rsup
+* can fail the transient's first step.
+.ic v(vin)={vtop}
 .control
-save i(vsense)
+optran 0 0 0 500n 1m 0
+save i(vsense) v(fbin) v(gate)
 ac dec 20 10 10meg
-let gm = i(vsense)
+let ia = i(vsense)
+let va = v(fbin)
+let ga = v(gate)
+alter @vinj[acmag] = 0
+alter @iinj[acmag] = 1
+ac dec 20 10 10meg
+let ib = i(vsense)
+let vb = v(fbin)
+let gb = v(gate)
+let gm = (ac1.ia * gb - ib * ac1.ga) / (ac1.va * gb - vb * ac1.ga)
 wrdata gm.txt gm
 .endc
 .end

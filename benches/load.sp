@@ -13,7 +13,12 @@ rref vrsrc vref 1k
 iload vout 0 {iload}
 ccol vout 0 {ccol}
 
+* First point of the sweep: Newton from the nodesets of benches/nodeset.inc, then gmin and source
+* stepping, then a 1 ms transient (optran). The other benches start from that transient alone,
+* with VIN held at its supply by .ic, but in a dc analysis ngspice's transient ignores .ic and
+* the supply's step through rsup fails its first step.
 .control
+optran 1 1 1 500n 1m 0
 save v(vout)
 dc iload 50u 5m 50u
 wrdata load.txt v(vout)

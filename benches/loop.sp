@@ -20,14 +20,18 @@ cw_vref vref 0 40f
 iload vout 0 {iload}
 ccol vout 0 {ccol}
 
-.include benches/nodeset.inc
-.nodeset v(vfbtop)=2.496
-
 * TIAN PROBE
 vprobe vout vfbtop dc 0 ac 1
 iprobe 0 vout dc 0 ac 0
 
+* Operating point from a 1 ms transient (optran) that starts from rest with VIN at its supply,
+* long enough for the loop to settle to within 0.1 uV of the DC solution. Newton, gmin and source
+* stepping are off: on the extracted core at VIN 3.0 V they fail and leave NaN behind, and the
+* default 10 us transient stops unsettled. With VIN at zero too, the supply's step through rsup
+* can fail the transient's first step.
+.ic v(vin)={vtop}
 .control
+optran 0 0 0 500n 1m 0
 save v(vout) i(vprobe)
 ac dec 40 1 1g
 set tianrun1 = $curplot

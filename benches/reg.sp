@@ -9,7 +9,6 @@ rref vrsrc vref 1k
 
 * REGULATOR AND LOAD
 .include benches/regulator.inc
-.include benches/nodeset.inc
 iload vout 0 {iload}
 ccol vout 0 {ccol}
 
@@ -19,7 +18,14 @@ xsmn1 xcore.xbias.nref sense_mn1
 xstail xcore.nb xcore.xerramp.xota.tail sense_tail
 xsm4 vin xcore.xerramp.mir gate sense_m4
 
+* Operating point from a 1 ms transient (optran) that starts from rest with VIN at its supply,
+* long enough for the loop to settle to within 0.1 uV of the DC solution. Newton, gmin and source
+* stepping are off: on the extracted core at VIN 3.0 V they fail and leave NaN behind, and the
+* default 10 us transient stops unsettled. With VIN at zero too, the supply's step through rsup
+* can fail the transient's first step.
+.ic v(vin)={vtop}
 .control
+optran 0 0 0 500n 1m 0
 op
 echo "vout_v = $&v(vout)"
 let tail = v(xcore.xerramp.xota.tail) - @n.xstail.xm.nsg13_hv_nmos[vdss]

@@ -237,9 +237,71 @@ made the extracted core converge to the same solution as the schematic (50.65 de
 - The benches that take an operating point place the regulator's blocks at the top level
   (``benches/regulator.inc``, which a test holds equal to jial_ldo), because the signoff
   command renames the extracted core's inner nets only below an instance of the core in the
-  deck, and include ``benches/nodeset.inc``, the schematic's tt solution as a start.
-  Nets that follow VIN start from the supply of the analysis' first point, so the line sweep
-  now runs from 3.3 V down to 3.0 V.
+  deck, and included ``benches/nodeset.inc``, the schematic's tt solution as a start, with
+  the nets that follow VIN set from the supply of the analysis' first point, so the line
+  sweep runs from 3.3 V down to 3.0 V. Only the DC sweeps still start from the nodesets;
+  the other benches start from a transient (see operating points at VIN 3.0 V below).
 - RD was first drawn as fifteen 10 um rhigh segments. The extracted segments made Newton
   fail more often (two segments failed too, three and five did not), so RD is one straight
   150 um rhigh along the top edge of the core, as in the schematic.
+
+Operating points at VIN 3.0 V
+-----------------------------
+
+``make crossings`` on the extracted core first reported VOUT at 2.516 V (ff, 3.0 V, -20 C,
+50 uA), 2.559 V (fs, 3.0 V, -20 C, 5 mA) and 2.563 V (ss, 3.0 V, -20 C, res bcs, 5 mA), PSRR
+at 1 kHz of 40.8 dB at fs -20 C, and no value at all at ss 85 C with 50 uA. At VIN 3.0 V
+Newton, gmin stepping and source stepping all fail on the extracted core, and ngspice falls
+back to a transient operating point of 10 us, too short for the loop to settle. In a plain
+ngspice run at ss, 3.0 V, 27 C and 50 uA that fallback returned VOUT 2.5076 V with FB 5.6 mV
+above VREF; a 100 us transient started from that point settles to 2.4960 V, so it was not a
+second equilibrium. At ss 85 C the failed stepping left NaN behind and the fallback failed
+too, while a temperature sweep from 27 C to 85 C reached 2.49600 V. The solution exists and
+only the start failed. Taking the four shorted dummy devices out of the extracted netlist
+let gmin stepping complete, but the dummies are drawn because the pairs' matching needs them.
+
+Every bench that takes an operating point now asks ngspice for it by a 1 ms transient from
+rest (``optran 0 0 0 500n 1m 0``) and skips Newton and the stepping, whose failure leaves NaN
+for the transient to start from. At ss 85 C and 50 uA the 1 ms transient gives 2.4960025 V
+against the temperature sweep's 2.4960025 V (40 nV apart); stopped at 100 us it was 46 uV
+short. At tt and 50 uA, where Newton converges from the nodesets, the two starts give
+VOUT 2.4960042268 V and 2.4960042277 V. The signoff command notes for each of these benches
+that its operating point came from the transient, which it flags because a node may float or
+be unsettled; the run's length and these comparisons are the answer to that note. Three further failures were met on the way:
+
+- The nodesets of ``benches/nodeset.inc``, which give Newton its start, are applied at the
+  transient's first point too, where they hold GATE and the amplifier's nets near their final
+  values while VIN is still at zero, and the first step failed ("timestep too small, trouble
+  with node vin"). The benches that start from the transient do without them.
+- From all nodes at zero, the supply's step through the bench's 1 Ohm rsup still failed the
+  first step in some runs, depending only on the step size (1 us failed where 500 ns passed
+  in one deck, the other way round in another). Each bench now starts the transient with VIN
+  at its supply (``.ic v(vin)``), and all three test decks then passed at 100 ns, 200 ns,
+  500 ns and 1 us.
+- ngspice's own source ramp for this transient (its sixth argument) left the 50 uA load
+  source off at the end: the supply current read 64 uA against 114 uA and VOUT 2.4955 V.
+  It is not used.
+- In a dc analysis ngspice's transient start ignores ``.ic``, and the load, line and dropout
+  sweeps failed their first point at tt. Their first point comes from Newton from the
+  nodesets, as before, with gmin and source stepping and then the 1 ms transient behind it;
+  Newton converges directly at the three corners.
+
+The error amplifier bench broke the loop for AC with a 1 GH inductor and a 1 F capacitor at
+FB and held GATE at AC ground with a second 1 F capacitor. A transient cannot settle through
+those, so the bench now keeps the regulator's loop closed and drives it twice, once with a
+source in series with the amplifier's FB input and once with a current into GATE. With VIN
+and VREF quiet the amplifier is a two-port, i = Gm v(FB) - Yo v(GATE), and the two runs give
+Gm with GATE at AC ground, the same figure as before: the compound zero at tt reads 14.10 kHz
+in both forms. A case in ``tests/test_benches.py`` runs the bench on linear stand-ins
+(``tests/cases/erramp_stubs.spice``) whose core has a known Gm with a 2 MHz pole behind an
+output conductance and capacitance, and holds the bench's figure to that Gm within 0.1%; the
+single-run ratio i/v(FB) misses it.
+
+With the transient start, ``make crossings`` gives a value at every crossing (706 figures in
+``doc/crossings.csv``, none missing). VOUT reads 2.496 V at all 22 points, PSRR at 1 kHz
+61.4 dB at the least, and the phase margin 64.3 deg. Only the rows already listed in
+``signoff/pending`` miss: PSRR at 100 kHz (2.3 to 4.8 dB), the start-up overshoot (up to
+473 mV, ff, 3.3 V, 85 C, res wcs) and the peak after the VIN step (up to 460 mV, ff, 3.0 V,
+-20 C). The compound-zero rows name the corner they bind at, so their entries at the
+crossings are not judged.
+

@@ -64,3 +64,24 @@ def test_bench_regulator_is_jial_ldo():
     bench = (ROOT / "benches" / "regulator.inc").read_text().splitlines()
     assert instance_lines(bench) == instance_lines(ldo)
     assert len(instance_lines(bench)) == 7
+
+
+def test_erramp_bench_takes_out_the_output_admittance(tmp_path):
+    """benches/erramp.sp on linear stand-ins: its two runs give the core's own Gm(f)."""
+    import shutil
+    import subprocess
+    import numpy as np
+    from jialmeas import measure as m
+    assert shutil.which("ngspice"), "ngspice is missing"
+    deck = (ROOT / "benches" / "erramp.sp").read_text().splitlines()
+    stubs = ROOT / "tests" / "cases" / "erramp_stubs.spice"
+    deck.insert(1, f".include {stubs}")
+    (tmp_path / "run.sp").write_text("\n".join(deck) + "\n")
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True,
+                          text=True, timeout=300)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    f, (gm,) = m.read_complex(tmp_path / "gm.txt", 1)
+    known = 40e-6 / (1 + 1j * f / 2e6)
+    ratio = gm / known
+    assert np.max(np.abs(np.abs(ratio) - 1)) < 1e-3
+    assert np.max(np.abs(ratio - ratio[0])) < 1e-3

@@ -33,40 +33,58 @@ from the pass gate to the output splits the poles, so the crossover does not mov
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from the whole
-`signoff run signoff/jial.toml` at the tt, slow (ss, 3.0 V, -20 C, res and cap wcs) and fast
-(ff, 3.3 V, 85 C, bcs) corners. The worst value over the corners and the row's loads is given.
+Every figure below comes from the whole `signoff run signoff/jial.toml` at the tt, slow (ss,
+3.0 V, -20 C, res and cap wcs) and fast (ff, 3.3 V, 85 C, bcs) corners, with the extracted
+core: jial_core (the OTA, the OpAmp with its injector and C_M, and the bias with its start-up)
+is drawn, and every bench simulates the netlist that Magic extracts from its GDS. The pass
+device, the divider and the output capacitor are simulated from their schematics, as the
+specification asks for only the error amplifier and its bias to be drawn. The sign-off command
+words every row "met on the schematic" because those three cells carry no layout; the core's
+own part of each figure is extracted. The worst value over the corners and the row's loads is
+given.
 
 | figure | value | unit | limit | where |
 |---|---|---|---|---|
 | output voltage, tt | 2.4960 | V | 2.4898 to 2.5022 | tt, 50 uA and 5 mA |
 | output voltage, every corner | 2.4960 | V | 2.4835 to 2.5085 | all |
-| offset of the compound amplifier, sigma of 40 samples | 0.81 | mV | at most 2 | tt |
-| phase margin, 300 to 400 pF | 64.4 | deg | at least 45 | fast, 50 uA, 100 pF |
-| gain margin | 27.2 | dB | at least 10 | fast, 50 uA |
-| load regulation, 50 uA to 5 mA | 3e-5 | % | at most 0.1 | tt |
-| line regulation, 3.0 to 3.3 V | 9e-5 | %/V | at most 0.1 | fast, 5 mA |
-| dropout at 5 mA | 48 | mV | at most 300 | slow |
-| PSRR at 1 kHz, 5 mA | 57.8 | dB | at least 46 | slow |
+| offset of the compound amplifier, sigma of 40 samples | 0.72 | mV | at most 2 | tt |
+| output accuracy, mean plus and minus 3 sigma of VOUT less 2.496 V, 40 samples (own row) | -5.47 to +5.98 | mV | -7.5 to +7.5 | tt |
+| phase margin, 300 to 400 pF | 64.2 | deg | at least 45 | fast, 50 uA, 100 pF |
+| gain margin | 26.7 | dB | at least 10 | fast, 50 uA |
+| load regulation, 50 uA to 5 mA | 7.4e-6 | % | at most 0.1 | fast |
+| line regulation, 3.0 to 3.3 V | 8.9e-5 | %/V | at most 0.1 | fast, 5 mA |
+| dropout at 5 mA | 47.7 | mV | at most 300 | slow |
+| PSRR at 1 kHz, 5 mA | 58.0 | dB | at least 46 | slow |
 | PSRR at 100 kHz, 5 mA (stretch) | 1.5 | dB | at least 20, unmet | slow |
-| quiescent current, no load | 50.5 | uA | at most 150 | tt |
+| quiescent current, no load | 50.8 | uA | at most 150 | tt |
 | bias current, lesser of two starts | 2.37 | uA | at least 1 | slow |
-| output 100 us after a 10 us ramp | 2.4964 | V | 2.4835 to 2.5085 | slow, 5 mA |
-| settling into 1% after the ramp starts | 34.8 | us | at most 50 | slow, 5 mA |
-| phase margin at no load (own row) | 49.3 | deg | at least 30 | fast, 100 pF |
-| OTA tail VDS (own row) | 0.335 | V | at least 0.2 | slow |
+| output 100 us after a 10 us ramp | 2.4962 | V | 2.4835 to 2.5085 | slow, 5 mA |
+| settling into 1% after the ramp starts | 33.3 | us | at most 50 | slow, 5 mA, 100 pF |
+| phase margin at no load (own row) | 48.3 | deg | at least 30 | fast, 100 pF |
+| least phase plus 180 deg below the crossover (own row) | 2.76 | deg | above 0 | tt, 500 uA, 100 pF |
+| OTA tail VDS - VDSAT (own row) | 0.155 | V | at least 0.1 | fast, 5 mA |
+| mirror device M4 VDS - VDSAT (own row) | 0.205 | V | at least 0.1 | fast, no load |
 | OpAmp tail VDS (own row) | 0.85 | V | at least 0.2 | slow |
 | pass device VDS - VDSAT at 5 mA (own row) | 0.22 | V | at least 0.15 | slow |
-| compound Gm at 100 kHz (own row) | 35 | uS | at least 20 | slow |
-| recovery after VIN steps to 3.0 V from 2.3 V and 2.6 V (own row) | 25.5 | us | at most 50 | slow, from 2.6 V |
+| compound Gm at 100 kHz (own row) | 35.1 | uS | at least 20 | slow |
+| compound zero (own rows, one a corner) | 14.1 / 9.8 / 22.1 | kHz | at most 16.7 / 11.7 / 28.3 | tt / slow / fast |
+| recovery after VIN steps to 3.0 V from 2.3 V and 2.6 V (own row) | 25.6 | us | at most 50 | slow, from 2.6 V |
 | peak after that step (own stretch row) | 450 | mV | at most 125, unmet | tt, from 2.3 V |
-| start-up overshoot, VREF present (own stretch row) | 492 | mV | at most 125, unmet | fast, 50 uA, 100 pF |
+| start-up overshoot, VREF present (own stretch row) | 432 | mV | at most 125, unmet | tt, 50 uA, 100 pF |
 | model crossover error | | % | at most 20 | the model is not built yet |
 | model undershoot (stretch) | | mV | at most 300 | the model is not built yet |
 
+The drawn core measures 152.6 um by 154.7 um (23,609 um2, from `signoff run
+signoff/jial_core.toml`, which passes its DRC, LVS and extraction and catches the planted
+layout fault). The OTA's NMOS pair and the OpAmp's PMOS pair are common-centroid with dummies
+at the row ends, and the beta multiplier's fingers interleave. The picture is drawn from the
+GDS by `layout/picture.py`.
+
+![Layout of jial_core](doc/jial_core.png)
+
 Rows that are not met, and parts not built yet, are listed in `signoff/pending`. The
-compound zero sits at 14 kHz at tt, 9.7 kHz at slow and 22 kHz at fast, against a crossover
-of 100 to 170 kHz. The main curves below are drawn by `doc/plots.py` from the same run.
+compound zero sits well below the crossover of 100 to 170 kHz. The main curves below are
+drawn by `doc/plots.py` from the same run, with the extracted core.
 
 ![Loop gain](doc/loop_gain.png)
 
@@ -79,14 +97,23 @@ output: a 10 us start-up ramp with the reference present, or a 1 us VIN step, li
 up to about 0.5 V for a few microseconds. `doc/design_notes.rst` gives the cause and what
 was tried, and `doc/design_review.rst` the review findings and their tests.
 
+`make crossings` runs the short benches on the extracted core at eleven process, supply,
+temperature and resistor crossings outside the signed-off corners and writes every figure to
+`doc/crossings.csv` (706 figures, none missing). Only the three rows above that stay unmet
+miss there too: PSRR at 100 kHz 2.3 to 4.8 dB, the start-up overshoot up to 473 mV and the
+step's peak up to 460 mV. The benches take their operating point from a 1 ms transient,
+because Newton does not converge on the extracted core at VIN 3.0 V; the sign-off command
+notes this for each bench, and the design notes give the check against Newton's solution.
+
 ## Use
 
-The project needs ngspice, xschem, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with NumPy
-and pytest, and the `signoff` command, which is the project's sign-off. Only a last line of
+The project needs ngspice, xschem, KLayout with its Python module, Magic, netgen, the IHP
+SG13G2 kit under `PDK_ROOT`, Python 3 with NumPy and pytest, and the `signoff` command, which
+is the project's sign-off. Only a last line of
 `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item
 is on the pending list.
 
-Run the regulator at tt (builds the netlists from the schematics first):
+Run the regulator at tt (builds the netlists from the schematics and the core's GDS first):
 
     make tt
 
@@ -94,10 +121,10 @@ Run the tests (builds the netlists, then runs pytest on the measurement code):
 
     make test
 
-`make signoff` runs the whole sign-off, about two minutes on 8 cores, and `make crossings`
-runs the short benches at the process, supply, temperature and resistor crossings outside the
-signed-off corners, writing every figure to `doc/crossings.csv`. `doc/plots.py` redraws the plots from the
-last sign-off run and needs matplotlib.
+`make signoff` runs both sign-off configurations, the drawn core (`signoff/jial_core.toml`)
+and the regulator (`signoff/jial.toml`), about two and a half minutes on 8 cores. `make
+crossings` runs the short benches at the crossings (about 20 minutes), and `make pictures`
+redraws the layout picture and the plots from the last sign-off run (it needs matplotlib).
 
 ## Layout of the project
 
@@ -105,7 +132,7 @@ last sign-off run and needs matplotlib.
 |---|---|
 | `cells/` | leaf cells as xschem schematics: jial_ota, jial_opamp, jial_bias and jial_pass drawn by hand, jial_divider and jial_cout written by `cells/arrays.py` |
 | `spice/` | `jial_erramp`, `jial_core` and `jial_ldo`, hand-written SPICE; jial_ldo carries the estimated wire loads of the nets outside the drawn core |
-| `layout/` | `jial_core.py`, the KLayout script of the drawn core, and `rulecheck.py`, which measures LU.b and the wide-metal space on its GDS |
+| `layout/` | `jial_core.py`, the KLayout script of the drawn core (`make` writes `build/gds/jial_core.gds`), `rulecheck.py`, which measures LU.b and the wide-metal space on its GDS, and `picture.py`, which draws `doc/jial_core.png` |
 | `benches/` | one ngspice deck a bench, and the crossing runs |
 | `jialmeas/` | measurement code read by the benches' post scripts |
 | `signoff/` | the sign-off configurations (`jial.toml` for the regulator, `jial_core.toml` for the drawn core), the locked limits and the pending list |
