@@ -2,8 +2,10 @@ Design notes
 ============
 
 Each design failure met while building the regulator, with its cause and its fix.
-Figures come from the schematic (``signoff sim`` or ``signoff run`` on
-``signoff/jial.toml``) unless a note says otherwise.
+Figures come from ``signoff sim`` or ``signoff run`` on ``signoff/jial.toml`` unless a note
+says otherwise. The notes "Operating points on the extracted core", "Drawing the core" and those after
+it use the core's netlist extracted from its layout, with the pass device, divider and
+output capacitor from their schematics; the others use the schematic.
 
 Compound zero above its budget
 ------------------------------
