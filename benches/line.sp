@@ -13,10 +13,8 @@ rref vrsrc vref 1k
 iload vout 0 {iload}
 ccol vout 0 {ccol}
 
-* First point of the sweep: Newton from the nodesets of benches/nodeset.inc, then gmin and source
-* stepping, then a 1 ms transient (optran). The other benches start from that transient alone,
-* with VIN held at its supply by .ic, but in a dc analysis ngspice's transient ignores .ic and
-* the supply's step through rsup fails its first step.
+* First point of the sweep from Newton and the nodesets, then stepping, then a 1 ms transient;
+* a dc analysis's transient ignores .ic (design notes, operating points at VIN 3.0 V).
 .control
 optran 1 1 1 500n 1m 0
 save v(vout)

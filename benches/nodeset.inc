@@ -1,7 +1,8 @@
-* Newton does not find the extracted core's operating point from zero, because the OpAmp's
-* stacked devices and the pull-up stack hold nodes a few tens of mV off a rail. It converges from
-* the schematic's solution at tt and 50 uA, given here as a start only. Nets that follow VIN are
-* set from vtop, the supply at the first point of the deck's analysis.
+* Start for Newton at the first point of the DC sweeps (load, line, dropout): the schematic's
+* solution at tt and 50 uA. Newton does not find the extracted core's operating point from zero,
+* because the OpAmp's stacked devices and the pull-up stack hold nodes a few tens of mV off a
+* rail. The other benches start from a transient, where nodesets would spoil the first step.
+* Nets that follow VIN are set from vtop, the supply at the first point of the deck's analysis.
 .nodeset v(vout)=2.496 v(fb)=1.2 v(gate)={vtop - 0.8}
 .nodeset v(xcore.nb)=0.709 v(xcore.pb)={vtop - 1.038} v(xcore.xerramp.mir)={vtop - 0.791}
 .nodeset v(xcore.xbias.nr)=0.0608 v(xcore.xbias.nref)=0.537 v(xcore.xbias.pmir)={vtop - 0.903}

@@ -18,11 +18,8 @@ xsmn1 xcore.xbias.nref sense_mn1
 xstail xcore.nb xcore.xerramp.xota.tail sense_tail
 xsm4 vin xcore.xerramp.mir gate sense_m4
 
-* Operating point from a 1 ms transient (optran) that starts from rest with VIN at its supply,
-* long enough for the loop to settle to within 0.1 uV of the DC solution. Newton, gmin and source
-* stepping are off: on the extracted core at VIN 3.0 V they fail and leave NaN behind, and the
-* default 10 us transient stops unsettled. With VIN at zero too, the supply's step through rsup
-* can fail the transient's first step.
+* Operating point from a 1 ms transient from rest, VIN held at its supply by .ic, without Newton
+* or stepping (design notes, operating points at VIN 3.0 V).
 .ic v(vin)={vtop}
 .control
 optran 0 0 0 500n 1m 0

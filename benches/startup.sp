@@ -1,8 +1,9 @@
 Jial start-up, from a supply ramp and from the zero-current state
 .param vref=1.2 iload=50u ccol=0
 
-* The blocks and wire loads of jial_ldo are placed here for both starts, so that the core's inner
-* nets can be reached by their schematic names on the extracted core as well.
+* The blocks and wire loads of jial_ldo are placed at the top level for both starts, so that the
+* core's inner nets can be reached by their schematic names on the extracted core as well; the
+* zero-state copy writes them out with its own node names.
 
 * RAMP START
 * VIN rises from 0 in 10 us while VREF is already present, which gives the larger overshoot.
@@ -11,13 +12,7 @@ vsup vsrc 0 pwl(0 0 10u {vdd})
 rsup vsrc vin 1
 vrefsrc vrsrc 0 {vref}
 rref vrsrc vref 1k
-xcore vin 0 fb vref gate jial_core
-xpass vin vout gate jial_pass
-xdivider vout fb 0 jial_divider
-xcout vout 0 jial_cout
-cw_gate gate 0 150f
-cw_fb fb 0 40f
-cw_vref vref 0 40f
+.include benches/regulator.inc
 rload vout 0 {2.496 / iload}
 ccol vout 0 {ccol}
 
