@@ -19,6 +19,10 @@ F_GM = 100e3                # Hz, error amplifier transconductance frequency
 GM_ZERO_RATIO = math.sqrt(2.0)  # |Gm| at the compound zero over |Gm(F_GM)|
 F_PSRR_LOW = 1e3            # Hz
 F_PSRR_HIGH = 100e3         # Hz
+F_NOISE_SPOTS = (1e3, 10e3) # Hz, spot noise densities
+F_NOISE_BAND = (10.0, 100e3)  # Hz, band of the integrated output noise
+F_RHIGH_CHECK = 100e3       # Hz, well above the resistor's flicker corner
+BOLTZMANN = 1.380649e-23    # J/K
 
 _NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
 
@@ -311,6 +315,82 @@ def erramp_figures(f, gm, f_ref: float = F_GM,
              if x < math.log10(f_ref)]
     zero = 10.0 ** max(below) if below else None
     return 10.0 ** at_ref * 1e6, zero
+
+
+# NOISE
+
+def _positive(values, what: str) -> np.ndarray:
+    values = np.asarray(values, dtype=float)
+    if np.any(values <= 0):
+        raise ValueError(f"{what} is not positive everywhere")
+    return values
+
+
+def noise_density_at(f, density, f0: float) -> float | None:
+    """Noise density at f0, interpolated linearly in log density against log f."""
+    density = _positive(density, "noise density")
+    value = _log_value_at(f, np.log10(density), f0)
+    return None if value is None else 10.0 ** value
+
+
+def band_rms(f, density, f_low: float, f_high: float) -> float | None:
+    """RMS of a noise density (unit/sqrt(Hz)) integrated from f_low to f_high.
+
+    Each segment between samples is taken as a power law of the power density,
+    which is exact for white and 1/f noise; the band edges are interpolated the
+    same way.  None when the sweep does not cover the band.
+    """
+    f = np.asarray(f, dtype=float)
+    power = _positive(density, "noise density") ** 2
+    if f[0] > f[-1]:
+        f, power = f[::-1], power[::-1]
+    if not f[0] <= f_low < f_high <= f[-1]:
+        return None
+    logf, logp = np.log(f), np.log(power)
+    inside = (f > f_low) & (f < f_high)
+    edges = np.log([f_low, f_high])
+    x = np.concatenate(([edges[0]], logf[inside], [edges[1]]))
+    y = np.concatenate(([np.interp(edges[0], logf, logp)], logp[inside],
+                        [np.interp(edges[1], logf, logp)]))
+    total = 0.0
+    for k in range(len(x) - 1):
+        span = x[k + 1] - x[k]
+        if span <= 0:
+            continue
+        exponent = (y[k + 1] - y[k]) / span + 1.0     # of f in p(f) df
+        start = math.exp(y[k] + x[k])                 # p(f_k) * f_k
+        if abs(exponent * span) < 1e-9:
+            total += start * span
+        else:
+            total += start * math.expm1(exponent * span) / exponent
+    return math.sqrt(total)
+
+
+def noise_figures(f, density, spots=F_NOISE_SPOTS,
+                  band=F_NOISE_BAND) -> dict[str, float | None]:
+    """vn_1k_nv, vn_10k_nv (nV/sqrt(Hz)) and vn_rms_uv (uV) of an output noise density in V/sqrt(Hz)."""
+    figures = {}
+    for spot in spots:
+        value = noise_density_at(f, density, spot)
+        figures[f"vn_{spot / 1e3:g}k_nv"] = None if value is None else value * 1e9
+    rms = band_rms(f, density, *band)
+    figures["vn_rms_uv"] = None if rms is None else rms * 1e6
+    return figures
+
+
+def rhigh_thermal_ratio(f, onoise, inoise, temp_c: float,
+                        f0: float = F_RHIGH_CHECK) -> float | None:
+    """Output noise power of a lone resistor over 4kTR, at f0.
+
+    onoise: voltage noise across the resistor (V/sqrt(Hz)); inoise: the same
+    referred to the current source that feeds it (A/sqrt(Hz)).  Their ratio
+    is R and their product 4kT for a resistor that makes thermal noise.
+    """
+    onoise = noise_density_at(f, onoise, f0)
+    inoise = noise_density_at(f, inoise, f0)
+    if onoise is None or inoise is None:
+        return None
+    return onoise * inoise / (4.0 * BOLTZMANN * (temp_c + 273.15))
 
 
 # TRANSIENT

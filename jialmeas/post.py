@@ -72,6 +72,21 @@ def bench_recovery(folder: Path) -> Figures:
     return {"recover_us": m.recovery_us(t, vout), "peak_mv": m.peak_after_mv(t, vout)}
 
 
+def bench_noise(folder: Path) -> Figures:
+    """noise.txt: output noise density at VOUT; rhigh.txt: a lone rhigh's output and input noise.
+
+    The temperature for 4kT comes from SIGNOFF_TEMP.
+    """
+    f, (density,) = m.read_real(folder / "noise.txt", 1)
+    figures = m.noise_figures(f, density)
+    f_rhigh, (onoise, inoise) = m.read_real(folder / "rhigh.txt", 2)
+    temp = os.environ.get("SIGNOFF_TEMP")
+    if temp is None:
+        raise ValueError("SIGNOFF_TEMP is not set, so 4kT is unknown")
+    figures["rhigh_noise_ratio"] = m.rhigh_thermal_ratio(f_rhigh, onoise, inoise, float(temp))
+    return figures
+
+
 BENCHES = {
     "loop": bench_loop,
     "load": bench_load,
@@ -82,6 +97,7 @@ BENCHES = {
     "startup": bench_startup,
     "erramp": bench_erramp,
     "recovery": bench_recovery,
+    "noise": bench_noise,
 }
 
 

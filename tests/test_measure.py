@@ -55,11 +55,14 @@ def bisect(func, lo: float, hi: float, steps: int = 200) -> float:
     return 0.5 * (lo + hi)
 
 
-def run_post(bench: str, folder: Path | None) -> subprocess.CompletedProcess:
+def run_post(bench: str, folder: Path | None, temp: str | None = "27") -> subprocess.CompletedProcess:
     env = dict(os.environ)
     env.pop("SIGNOFF_DIR", None)
+    env.pop("SIGNOFF_TEMP", None)
     if folder is not None:
         env["SIGNOFF_DIR"] = str(folder)
+    if temp is not None:
+        env["SIGNOFF_TEMP"] = temp
     return subprocess.run([sys.executable, "-m", "jialmeas.post", bench],
                           cwd=ROOT, env=env, capture_output=True, text=True,
                           timeout=60)
@@ -530,6 +533,104 @@ def test_erramp_none():
     assert m.erramp_figures(f[:30], np.full(30, 40e-6)) == (None, None)
 
 
+# ---------------------------------------------------------------- noise
+
+K_BOLTZMANN = 1.380649e-23
+
+
+def test_noise_white_known_integral():
+    f = np.logspace(0, 7, 141)
+    density = np.full_like(f, 100e-9)
+    figures = m.noise_figures(f, density)
+    assert figures["vn_1k_nv"] == pytest.approx(100.0, rel=1e-9)
+    assert figures["vn_10k_nv"] == pytest.approx(100.0, rel=1e-9)
+    assert figures["vn_rms_uv"] == pytest.approx(100e-3 * math.sqrt(1e5 - 10), rel=1e-9)
+
+
+def test_noise_flicker_known_integral():
+    f = np.logspace(0.13, 6.13, 121)              # no sample on the band edges or the spots
+    power_at_1hz = (2e-6) ** 2
+    density = np.sqrt(power_at_1hz / f)
+    figures = m.noise_figures(f, density)
+    assert figures["vn_1k_nv"] == pytest.approx(2e3 / math.sqrt(1e3), rel=1e-9)
+    assert figures["vn_10k_nv"] == pytest.approx(2e3 / math.sqrt(1e4), rel=1e-9)
+    known = math.sqrt(power_at_1hz * math.log(1e5 / 10)) * 1e6
+    assert figures["vn_rms_uv"] == pytest.approx(known, rel=1e-9)
+
+
+def test_noise_white_and_flicker():
+    f = np.logspace(0, 7, 141)
+    white, corner = 150e-9, 2e3
+    density = white * np.sqrt(1 + corner / f)
+    known = white * math.sqrt((1e5 - 10) + corner * math.log(1e4)) * 1e6
+    figures = m.noise_figures(f, density)
+    assert figures["vn_rms_uv"] == pytest.approx(known, rel=1e-3)
+    assert figures["vn_1k_nv"] == pytest.approx(150 * math.sqrt(3), rel=1e-3)
+
+
+def test_noise_factor_of_two_fails():
+    f = np.logspace(0, 7, 141)
+    density = 150e-9 * np.sqrt(1 + 2e3 / f)
+    known = 150e-9 * math.sqrt((1e5 - 10) + 2e3 * math.log(1e4)) * 1e6
+    for scale in (2.0, math.sqrt(2.0), 0.5):
+        figures = m.noise_figures(f, scale * density)
+        assert figures["vn_rms_uv"] != pytest.approx(known, rel=0.05)
+        assert figures["vn_10k_nv"] != pytest.approx(150 * math.sqrt(1.2), rel=0.05)
+    # the density integrated as if it were a power density is far off too
+    assert m.band_rms(f, np.sqrt(density), 10, 1e5) != pytest.approx(known * 1e-6, rel=0.5)
+
+
+def test_noise_band_outside_sweep():
+    f = np.logspace(2, 7, 101)
+    figures = m.noise_figures(f, np.full_like(f, 100e-9))
+    assert figures["vn_rms_uv"] is None and figures["vn_1k_nv"] == pytest.approx(100.0)
+    f = np.logspace(0, 4.5, 91)
+    figures = m.noise_figures(f, np.full_like(f, 100e-9))
+    assert figures["vn_rms_uv"] is None and figures["vn_10k_nv"] == pytest.approx(100.0)
+
+
+def test_noise_rejects_non_positive_density():
+    f = np.logspace(0, 7, 8)
+    with pytest.raises(ValueError, match="not positive"):
+        m.noise_figures(f, np.array([1e-7] * 7 + [-1e-9]))
+
+
+def test_rhigh_thermal_ratio():
+    resistance, temp = 2356.0, 85.0
+    thermal = 4 * K_BOLTZMANN * (temp + 273.15) * resistance
+    f = np.logspace(4, 6, 11)
+    onoise = np.full_like(f, math.sqrt(thermal))
+    inoise = onoise / resistance
+    assert m.rhigh_thermal_ratio(f, onoise, inoise, temp) == pytest.approx(1.0, rel=1e-9)
+    assert m.rhigh_thermal_ratio(f, onoise, inoise, 27.0) == pytest.approx(
+        358.15 / 300.15, rel=1e-9)
+    assert m.rhigh_thermal_ratio(f, onoise / 2, inoise / 2, temp) == pytest.approx(0.25)
+    assert m.rhigh_thermal_ratio(f[:3], onoise[:3], inoise[:3], temp) is None
+
+
+def test_rhigh_makes_thermal_noise_in_ngspice(tmp_path):
+    """One kit rhigh unit in ngspice's .noise against 4kTR, at tt and 27 C."""
+    import shutil
+    assert shutil.which("ngspice"), "ngspice is missing"
+    kit = Path(os.environ.get("PDK_ROOT", "/nokit")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    assert (kit / "models" / "cornerRES.lib").is_file(), "the IHP kit is missing under PDK_ROOT"
+    osdi = sorted((kit / "osdi").glob("*.osdi"))
+    assert osdi, "the kit's OSDI models are missing"
+    (tmp_path / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\n" + "".join(f"osdi {path}\n" for path in osdi))
+    deck = (ROOT / "tests" / "cases" / "rhigh_noise.sp").read_text()
+    deck = deck.replace("KIT_MODELS", str(kit / "models"))
+    (tmp_path / "run.sp").write_text(deck)
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path))
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, env=env,
+                          capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    f, (onoise, inoise) = m.read_real(tmp_path / "rhigh.txt", 2)
+    resistance = onoise[-1] / inoise[-1]
+    assert 2000 < resistance < 2700          # 24 um over 14 um of 1360 Ohm/sq, plus the heads
+    assert m.rhigh_thermal_ratio(f, onoise, inoise, 27.0) == pytest.approx(1.0, abs=0.02)
+
+
 # ---------------------------------------------------------------- transient
 
 def test_iq_time_integral():
@@ -697,6 +798,14 @@ def write_bench(folder: Path, bench: str) -> dict[str, float]:
         t = np.linspace(0, 80e-6, 8001)
         write_real(folder / "recovery.txt", t, recovery_wave(t))
         return {"recover_us": 5.0 * math.log(0.104 / (m.BAND * m.VOUT_NOM)), "peak_mv": 104.0}
+    if bench == "noise":
+        f = np.logspace(0, 7, 141)
+        write_real(folder / "noise.txt", f, np.full_like(f, 200e-9))
+        f_rhigh = np.logspace(4, 6, 11)
+        onoise = np.full_like(f_rhigh, math.sqrt(4 * K_BOLTZMANN * 300.15 * 2356.0))
+        write_real(folder / "rhigh.txt", f_rhigh, onoise, onoise / 2356.0)
+        return {"vn_1k_nv": 200.0, "vn_10k_nv": 200.0,
+                "vn_rms_uv": 0.2 * math.sqrt(1e5 - 10), "rhigh_noise_ratio": 1.0}
     raise AssertionError(bench)
 
 
@@ -747,6 +856,28 @@ def test_post_prints_nothing_for_missing_figures(tmp_path):
     assert done.returncode == 0 and done.stdout == ""
     done = run_post("psrr", tmp_path)
     assert done.returncode == 0 and parse(done.stdout) == pytest.approx({"psrr_1k_db": 60.0})
+
+
+def test_post_noise_needs_both_files_and_temperature(tmp_path):
+    write_bench(tmp_path, "noise")
+    done = run_post("noise", tmp_path, temp=None)
+    assert done.returncode != 0 and "SIGNOFF_TEMP" in done.stderr and done.stdout == ""
+    done = run_post("noise", tmp_path, temp="warm")
+    assert done.returncode != 0 and done.stdout == ""
+    (tmp_path / "rhigh.txt").unlink()
+    done = run_post("noise", tmp_path)
+    assert done.returncode != 0 and "rhigh.txt" in done.stderr and done.stdout == ""
+
+
+def test_post_noise_garbled_or_missing_spectrum(tmp_path):
+    write_bench(tmp_path, "noise")
+    path = tmp_path / "noise.txt"
+    path.write_text(path.read_text().replace("2.00000000e-07", "2.0000000#e-07", 1))
+    done = run_post("noise", tmp_path)
+    assert done.returncode != 0 and "not a number" in done.stderr and done.stdout == ""
+    path.unlink()
+    done = run_post("noise", tmp_path)
+    assert done.returncode != 0 and "noise.txt" in done.stderr and done.stdout == ""
 
 
 def test_post_wrong_use(tmp_path):
