@@ -6,7 +6,7 @@ PYTHON ?= python3
 NETLISTS := $(CELLS:%=build/%.spice) build/jial_core.spice
 GDS := build/gds/jial_core.gds
 
-.PHONY: all deps netlists gds test signoff tt crossings pictures clean
+.PHONY: all deps netlists gds test signoff tt crossings pictures datasheet clean
 all: netlists gds
 
 netlists: $(NETLISTS)
@@ -59,3 +59,8 @@ crossings: deps netlists gds
 pictures: deps gds
 	$(PYTHON) layout/picture.py build/gds/jial_core.gds doc/jial_core.png
 	$(PYTHON) doc/plots.py
+
+# the datasheet's tables from the spec tables of sign-off runs, the first run given winning a row
+DATASHEET_RUNS ?= build/signoff/jial/spec build/signoff/jial_core/spec
+datasheet:
+	$(PYTHON) doc/datasheet_tables.py $(DATASHEET_RUNS)

@@ -26,6 +26,7 @@ xrhigh rhigh 0 0 rhigh w=14u l=24u m=1 b=0
 .control
 optran 0 0 0 500n 1m 0
 
+* No .save here, because it keeps .noise from storing its spectra.
 * Each noise run leaves its spectra in one plot and the totals in the next, so the spectra of the
 * two runs are in noise1 and noise3.
 noise v(vout) vsup dec 20 1 10meg

@@ -307,3 +307,22 @@ With the transient start, ``make crossings`` gives a value at every crossing (70
 -20 C). The compound-zero rows name the corner they bind at, so their entries at the
 crossings are not judged.
 
+
+Output noise
+------------
+
+The noise bench (``benches/noise.sp``) runs .noise at VOUT from 1 Hz to 10 MHz on the
+extracted core, from the same transient operating point as the other benches. Two things
+stopped its first runs:
+
+- A ``save`` line in the control block left .noise with nothing to store ("no data saved for
+  Noise analysis"), so the deck saves nothing.
+- After .noise the current plot holds the integrated totals, not the spectra, and ``wrdata``
+  found no ``onoise_spectrum``. The deck selects the spectra's plots by name.
+
+The post step integrates the density from 10 Hz to 100 kHz as a power law between samples,
+which is exact for white and 1/f noise. At tt and 50 uA it gives 47.823 uV, against 47.813 uV
+from ngspice's own ``onoise_total`` for a sweep of exactly that band (one-off run). One rhigh
+divider unit fed from a noiseless current source gives 6.2496 nV/sqrt(Hz) against 6.2496
+nV/sqrt(Hz) for sqrt(4kTR) at 27 C, so the kit's rhigh makes thermal noise in .noise, and the
+bench keeps that check as its row ``rhigh_noise``.

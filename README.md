@@ -137,4 +137,4 @@ redraws the layout picture and the plots from the last sign-off run (it needs ma
 | `jialmeas/` | measurement code read by the benches' post scripts |
 | `signoff/` | the sign-off configurations (`jial.toml` for the regulator, `jial_core.toml` for the drawn core), the locked limits and the pending list |
 | `tests/` | pytest cases and the planted faults |
-| `doc/` | design notes, the review table and the crossing results |
+| `doc/` | design notes, the review table, the crossing results, and the datasheet with its tables written by `doc/datasheet_tables.py` (`make datasheet`) |
