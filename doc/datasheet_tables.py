@@ -1,5 +1,3 @@
-"""Write the datasheet's electrical characteristics from the spec tables of sign-off runs."""
-
 from __future__ import annotations
 
 import argparse
@@ -268,7 +266,7 @@ def render(runs: list[Run], merged: dict[str, list[Row]]) -> str:
 
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(description=__doc__,
+    parser = argparse.ArgumentParser(description="Write the datasheet's tables from the spec tables of sign-off runs.",
                                      epilog="Paths are relative to the project's root, where it must run.")
     parser.add_argument("runs", nargs="*", default=list(DEFAULT_RUNS),
                         help="spec folders of sign-off runs, earlier ones first in a conflict")
