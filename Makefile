@@ -5,13 +5,20 @@ PYTHON ?= python3
 
 NETLISTS := $(CELLS:%=build/%.spice) build/jial_core.spice
 GDS := build/gds/jial_core.gds
+MODEL := build/jial_ldo.osdi
 
-.PHONY: all deps netlists gds test signoff tt crossings pictures datasheet clean
-all: netlists gds
+.PHONY: all deps netlists gds model test signoff tt crossings pictures datasheet sweeps clean
+all: netlists gds model
 
 netlists: $(NETLISTS)
 
 gds: $(GDS)
+
+model: $(MODEL)
+
+$(MODEL): model/jial_ldo.va
+	@mkdir -p build
+	openvaf $< -o $@ > build/jial_ldo.openvaf.log 2>&1 || (cat build/jial_ldo.openvaf.log; exit 1)
 
 cells/jial_divider.sch cells/jial_cout.sch: cells/arrays.py
 	$(PYTHON) cells/arrays.py
@@ -39,13 +46,13 @@ deps:
 	@$(PYTHON) -c 'import numpy, pytest, klayout.db' 2> /dev/null || \
 	    $(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest klayout
 
-test: deps netlists gds
+test: deps netlists gds model
 	$(PYTHON) -m pytest -q tests
 
 tt: deps netlists gds
 	signoff sim signoff/jial.toml reg --corner tt
 
-signoff: deps netlists gds
+signoff: deps netlists gds model
 	signoff run signoff/jial_core.toml
 	signoff run signoff/jial.toml
 
@@ -54,6 +61,13 @@ clean:
 
 crossings: deps netlists gds
 	benches/crossings.sh
+
+# load-step and supply-rejection sweeps on the model, fitted by the model bench at tt (needs matplotlib).
+# signoff sim exits non-zero for rows of other corners, so the bench's own parameter file is the test
+MODEL_RUN := build/signoff/jial.sim.model/spec/model/tt
+sweeps: deps netlists gds model
+	signoff sim signoff/jial.toml model --corner tt || test -s $(MODEL_RUN)/params.json
+	$(PYTHON) -m jialmeas.sweeps $(MODEL_RUN)
 
 # the layout picture from the GDS, and the main curves from the last sign-off run (needs matplotlib)
 pictures: deps gds
