@@ -326,3 +326,75 @@ from ngspice's own ``onoise_total`` for a sweep of exactly that band (one-off ru
 divider unit fed from a noiseless current source gives 6.2496 nV/sqrt(Hz) against 6.2496
 nV/sqrt(Hz) for sqrt(4kTR) at 27 C, so the kit's rhigh makes thermal noise in .noise, and the
 bench keeps that check as its row ``rhigh_noise``.
+
+Verilog-A model
+---------------
+
+``model/jial_ldo.va`` holds the regulator as its equations: the OTA's transconductance
+bounded by its tail current, its output resistance and capacitance at GATE, the OpAmp path
+as an integrator that leaks at fz / (1 + ratio), the injector bounded to iinj at GATE, an
+EKV-style pass device, Cc, the output capacitor and the divider. The model bench
+(``python3 -m jialmeas.model``, bench ``model``) simulates the blocks at each corner on the
+extracted core and fits every parameter from them:
+
+- Gm(f) of the compound amplifier in the closed regulator at 5 mA, taken as a two-port as in
+  the error amplifier bench but swept from 10 mHz, gives gm, ratio and fz. Its output
+  admittance gives ro (at 1 kHz) and the capacitance at GATE (at 100 kHz).
+- The core alone, with GATE held and FB stepped 0.6 V and 10 mV either side of VREF, gives
+  the tail and injector bounds and the supply current.
+- The pass device without Cc (the MOS lines of jial_pass) at 50 uA, 500 uA and 5 mA with
+  its drain at 2.496 V gives kp, vth, n and lambda, and its gate capacitances. The Cc units
+  alone, jial_cout and jial_divider give cc, cout, rtop and rbot.
+
+The bench then runs the Tian probe on the transistors and on the model at 50 uA and 5 mA
+with 0 and 100 pF of column load, and a 50 uA to 5 mA step with a 1 us edge on the model.
+The model takes the divider's top as an optional sixth port so that the probe can sit where
+the transistor bench puts it. From ``signoff sim signoff/jial.toml model`` at each corner:
+
+======  ===========  ===============  ===============  ==============
+corner  ugf error %  model ugf kHz    transistor kHz   undershoot mV
+======  ===========  ===============  ===============  ==============
+tt      0.27         114.7 to 116.7   114.5 to 117.1   300.0
+slow    1.00         79.3 to 81.3     80.1 to 81.3     326.5
+fast    0.27         164.8 to 171.6   164.4 to 171.7   265.0
+======  ===========  ===============  ===============  ==============
+
+The bench takes about 30 s a corner with three ngspice runs at a time. With XCC4 left out of
+jial_pass (``tests/faults/cc_unit.patch``) the model's crossover at tt reads 149.5 to
+155.0 kHz, outside the 70 to 130 kHz of ``model_ugf_tt``.
+
+``make sweeps`` runs the load-step and supply-rejection sweeps on the model fitted at tt and
+writes ``doc/model_loadstep.csv``, ``doc/model_psrr.csv`` and their pictures. The same step
+and the same PSRR run on the extracted regulator are compared in ``doc/model_check.csv``. At
+commit 4ae2812 the model's undershoot was 298.3 mV against 300.5 mV, its overshoot 330.1 mV
+against 336.9 mV, its settling into 1% 12.6 us against 12.1 us, and its PSRR 63.9 dB against
+64.3 dB at 1 kHz and 3.04 dB against 2.99 dB at 100 kHz.
+
+These problems were met on the way:
+
+- The first Gm fit solved the single-pole form linearly (Sanathanan and Koerner). With an
+  OTA pole at 3 MHz added to a synthetic amplifier it settled on a 711 kHz pole and missed
+  the data by 91%. It is now a damped Gauss-Newton fit of the complex logarithm, which
+  recovers gm and fz within 1% of that case.
+- The model's first operating point put GATE at -273 V, because nothing stopped the OTA's
+  current sources at the rails. A conductance now turns on past each rail. A second
+  solution with VOUT at 13 V came from (1 + lambda VSD) changing sign for VOUT above VIN, so
+  the model uses the magnitude of VSD.
+- The injector bound first read 0.81 uA at tt. The 10 mV steps were reached from the
+  opposite side, and at 10 mV the OpAmp had not slewed to its rail within the 50 us plateau.
+  Each small step now follows the large step of its sign, and the bound reads 2.05 uA at
+  tt, 1.25 uA at slow and 3.68 uA at fast (tail 9.9, 5.8 and 19.0 uA).
+- With equal weights on current, gm and gds, the pass device law missed the current at
+  50 uA by 18%. The fit now weighs the current three times and gds 0.3 times, which leaves
+  the currents within 0.5% and gm within 3%. gds is missed by up to 26%, since one lambda
+  cannot follow it from 50 uA to 5 mA, and only the DC loop gain depends on it.
+- The first OpAmp path limited its swing by a tanh in its drive, which also limited its slew
+  to its swing times fz / (1 + ratio), about 0.25 V/s. After the 5 mA step the model's
+  output then sat 5 mV low for the whole 40 us, while the transistors came back through a
+  30 mV overshoot. The path is now an integrator with a clamp at twice the injector's linear
+  range, and its step follows the extracted regulator within 7 mV.
+
+The model does not include the bias restart time after PD falls. The undershoot row is a
+stretch row and stays in ``signoff/pending``. The extracted regulator gives 300.5 mV for the
+same step, so the model is not the cause: Cc couples the output's dip to GATE and the OTA's
+10 uA slews 29 pF at about 0.3 V/us.

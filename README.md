@@ -71,8 +71,8 @@ given.
 | recovery after VIN steps to 3.0 V from 2.3 V and 2.6 V (own row) | 25.6 | us | at most 50 | slow, from 2.6 V |
 | peak after that step (own stretch row) | 450 | mV | at most 125, unmet | tt, from 2.3 V |
 | start-up overshoot, VREF present (own stretch row) | 432 | mV | at most 125, unmet | tt, 50 uA, 100 pF |
-| model crossover error | | % | at most 20 | the model is not built yet |
-| model undershoot (stretch) | | mV | at most 300 | the model is not built yet |
+| model crossover error against the transistors, from `signoff sim` of the model bench | 1.00 | % | at most 20 | slow |
+| model undershoot, 50 uA to 5 mA in 1 us, from `signoff sim` of the model bench (stretch) | 326.5 | mV | at most 300, unmet | slow |
 
 The drawn core measures 152.6 um by 154.7 um (23,609 um2, from `signoff run
 signoff/jial_core.toml`, which passes its DRC, LVS and extraction and catches the planted
@@ -125,6 +125,9 @@ Run the tests (builds the netlists, then runs pytest on the measurement code):
 and the regulator (`signoff/jial.toml`), about two and a half minutes on 8 cores. `make
 crossings` runs the short benches at the crossings (about 20 minutes), and `make pictures`
 redraws the layout picture and the plots from the last sign-off run (it needs matplotlib).
+`make sweeps` fits the Verilog-A model at tt and runs its load-step and supply-rejection
+sweeps over load and output capacitance into `doc/model_*.csv` and `doc/model_*.png`, about a
+minute (it needs matplotlib and OpenVAF, which `make` uses to compile the model).
 
 ## Layout of the project
 
@@ -134,7 +137,8 @@ redraws the layout picture and the plots from the last sign-off run (it needs ma
 | `spice/` | `jial_erramp`, `jial_core` and `jial_ldo`, hand-written SPICE; jial_ldo carries the estimated wire loads of the nets outside the drawn core |
 | `layout/` | `jial_core.py`, the KLayout script of the drawn core (`make` writes `build/gds/jial_core.gds`), `rulecheck.py`, which measures LU.b and the wide-metal space on its GDS, and `picture.py`, which draws `doc/jial_core.png` |
 | `benches/` | one ngspice deck a bench, and the crossing runs |
-| `jialmeas/` | measurement code read by the benches' post scripts |
+| `model/` | `jial_ldo.va`, the Verilog-A model of the regulator, compiled by OpenVAF into `build/jial_ldo.osdi` |
+| `jialmeas/` | measurement code read by the benches' post scripts, the model bench and its fitting code, and the model sweeps |
 | `signoff/` | the sign-off configurations (`jial.toml` for the regulator, `jial_core.toml` for the drawn core), the locked limits and the pending list |
 | `tests/` | pytest cases and the planted faults |
 | `doc/` | design notes, the review table, the crossing results, and the datasheet with its tables written by `doc/datasheet_tables.py` (`make datasheet`) |
