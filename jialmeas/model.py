@@ -24,7 +24,7 @@ LOOP_LOADS = ("50u", "5m")
 COLUMN_LOADS = ("0", "100p")
 ERRAMP_LOAD = "5m"
 WIRE_GATE = 150e-15                           # F, the wire loads of jial_ldo
-WIRE_FB = 40e-15
+WIRE_FB = 40e-15                              # F, at FB and at VREF
 STEP_SMALL = 10e-3                            # V, amplifier bound steps
 STEP_LARGE = 0.6
 PLATEAU = 50e-6                               # s
@@ -155,7 +155,7 @@ def _supplies() -> list[str]:
 
 
 def _wires() -> list[str]:
-    return ["cw_gate gate 0 150f", "cw_fb fb 0 40f", "cw_vref vref 0 40f"]
+    return [f"cw_gate gate 0 {WIRE_GATE:g}", f"cw_fb fb 0 {WIRE_FB:g}", f"cw_vref vref 0 {WIRE_FB:g}"]
 
 
 def _settle(vdd: float) -> list[str]:
@@ -372,10 +372,6 @@ def loop_ugf(path: Path) -> tuple[float, float]:
     if ugf is None or pm is None:
         raise ValueError(f"{path}: the loop gain has no crossover")
     return ugf, pm
-
-
-def _case(iload: str, ccol: str) -> str:
-    return f"{iload}_{ccol}"
 
 
 # BENCH
