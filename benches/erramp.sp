@@ -6,6 +6,7 @@ vsup vsrc 0 {vdd}
 rsup vsrc vin 1
 vrefsrc vrsrc 0 {vref}
 rref vrsrc vref 1k
+vpd pd 0 0
 
 * ERROR AMPLIFIER IN THE CLOSED REGULATOR
 * The loop stays closed, so the operating point is the regulator's own. vinj, in series between
@@ -13,9 +14,9 @@ rref vrsrc vref 1k
 * vsense carries the amplifier's output current. With VIN and VREF quiet the amplifier is a
 * two-port, i = Gm v(fbin) - Yo v(gate), and the two runs give Gm with GATE at AC ground,
 * the short-circuit transconductance.
-xcore vin 0 fbin vref gout jial_core
+xcore vin 0 fbin vref gout pd jial_core
 vsense gout gate 0
-xpass vin vout gate jial_pass
+xpass vin vout gate pd 0 jial_pass
 xdivider vout fb 0 jial_divider
 xcout vout 0 jial_cout
 iload vout 0 {iload}

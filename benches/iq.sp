@@ -7,9 +7,10 @@ vsup vsrc 0 pwl(0 0 10u {vdd})
 rsup vsrc vin 1
 vrefsrc vrsrc 0 pwl(0 0 10u {vref})
 rref vrsrc vref 1k
+vpd pd 0 0
 
 * REGULATOR, NO LOAD
-xdut vin 0 vref vout jial_ldo
+xdut vin 0 vref vout pd jial_ldo
 ccol vout 0 {ccol}
 
 .control

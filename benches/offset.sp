@@ -6,6 +6,7 @@ vsup vsrc 0 {vdd}
 rsup vsrc vin 1
 vrefsrc vrsrc 0 {vref}
 rref vrsrc vref 1k
+vpd pd 0 0
 
 * REGULATOR AND LOAD
 .include benches/regulator.inc

@@ -9,9 +9,10 @@ vsup vsrc 0 pwl(0 {vlow} 20u {vlow} 21u 3.0)
 rsup vsrc vin 1
 vrefsrc vrsrc 0 {vref}
 rref vrsrc vref 1k
+vpd pd 0 0
 
 * REGULATOR AND LOAD
-xdut vin 0 vref vout jial_ldo
+xdut vin 0 vref vout pd jial_ldo
 iload vout 0 {iload}
 ccol vout 0 {ccol}
 

@@ -12,6 +12,7 @@ vsup vsrc 0 pwl(0 0 10u {vdd})
 rsup vsrc vin 1
 vrefsrc vrsrc 0 {vref}
 rref vrsrc vref 1k
+vpd pd 0 0
 .include benches/regulator.inc
 rload vout 0 {2.496 / iload}
 ccol vout 0 {ccol}
@@ -23,8 +24,8 @@ vsupz vsrcz 0 {vdd}
 rsupz vsrcz vinz 1
 vrefz vrsrcz 0 {vref}
 rrefz vrsrcz vrefz 1k
-xcorez vinz 0 fbz vrefz gatez jial_core
-xpassz vinz voutz gatez jial_pass
+xcorez vinz 0 fbz vrefz gatez pd jial_core
+xpassz vinz voutz gatez pd 0 jial_pass
 xdividerz voutz fbz 0 jial_divider
 xcoutz voutz 0 jial_cout
 cw_gatez gatez 0 150f

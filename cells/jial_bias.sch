@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Beta-multiplier bias reference in weak inversion, with start-up} -600 -620 0 0 0.4 0.4 {}
-T {always-on pull-up of about 0.4 uA,
+T {pull-up of about 0.4 uA, off while PD is high,
 eight in series because the pcell
 stops at w=0.3u and l=10u} -280 -300 0 0 0.2 0.2 {}
 T {half of MN1, holds S near VSS
@@ -26,6 +26,9 @@ T {2 uA into NB, half of MP2} 830 -470 0 1 0.2 0.2 {}
 T {one NB unit} 910 -60 0 0 0.2 0.2 {}
 T {NB unit copy, 2 uA into PB} 1180 -120 0 0 0.2 0.2 {}
 T {one PB unit} 1180 -420 0 0 0.2 0.2 {}
+T {PD inverter, PDN low in power-down} 1300 -560 0 0 0.2 0.2 {}
+T {power-down switches, L 0.5 um on PMOS
+and 0.6 um on NMOS for 3.3 V of VGS} 1640 -560 0 0 0.2 0.2 {}
 N -600 -500 -380 -500 {lab=VIN}
 N -380 -500 -300 -500 {lab=VIN}
 N -300 -500 100 -500 {lab=VIN}
@@ -55,7 +58,7 @@ N -380 -110 -380 -70 {lab=STACK4}
 N -380 -10 -380 30 {lab=STACK5}
 N -380 90 -380 130 {lab=STACK6}
 N -380 190 -380 230 {lab=STACK7}
-N -460 -440 -420 -440 {lab=VSS}
+N -500 -440 -420 -440 {lab=PD}
 N -460 -340 -420 -340 {lab=VSS}
 N -460 -240 -420 -240 {lab=VSS}
 N -460 -140 -420 -140 {lab=VSS}
@@ -63,7 +66,6 @@ N -460 -40 -420 -40 {lab=VSS}
 N -460 60 -420 60 {lab=VSS}
 N -460 160 -420 160 {lab=VSS}
 N -460 260 -420 260 {lab=VSS}
-N -460 -440 -460 -340 {lab=VSS}
 N -460 -340 -460 -240 {lab=VSS}
 N -460 -240 -460 -140 {lab=VSS}
 N -460 -140 -460 -40 {lab=VSS}
@@ -159,6 +161,42 @@ N 1080 -320 1000 -320 {lab=PB}
 N 1000 -320 1000 -400 {lab=PB}
 N 1000 -400 1040 -400 {lab=PB}
 N 1080 -250 1260 -250 {lab=PB}
+N 1160 -500 1420 -500 {lab=VIN}
+N 1420 -500 1460 -500 {lab=VIN}
+N 1420 -500 1420 -430 {lab=VIN}
+N 1420 -400 1460 -400 {lab=VIN}
+N 1460 -500 1460 -400 {lab=VIN}
+N 1420 -370 1420 -350 {lab=PDN}
+N 1420 -350 1420 -330 {lab=PDN}
+N 1420 -350 1520 -350 {lab=PDN}
+N 1380 -400 1380 -350 {lab=PD}
+N 1380 -350 1380 -300 {lab=PD}
+N 1300 -350 1380 -350 {lab=PD}
+N 1160 460 1420 460 {lab=VSS}
+N 1420 460 1460 460 {lab=VSS}
+N 1420 -270 1420 460 {lab=VSS}
+N 1420 -300 1460 -300 {lab=VSS}
+N 1460 -300 1460 460 {lab=VSS}
+N 1720 -130 1720 -150 {lab=S}
+N 1720 -70 1720 -50 {lab=VSS}
+N 1680 -100 1640 -100 {lab=PD}
+N 1720 -100 1760 -100 {lab=VSS}
+N 1720 10 1720 -10 {lab=NREF}
+N 1720 70 1720 90 {lab=VSS}
+N 1680 40 1640 40 {lab=PD}
+N 1720 40 1760 40 {lab=VSS}
+N 1720 150 1720 130 {lab=NB}
+N 1720 210 1720 230 {lab=VSS}
+N 1680 180 1640 180 {lab=PD}
+N 1720 180 1760 180 {lab=VSS}
+N 1920 -430 1920 -450 {lab=VIN}
+N 1920 -370 1920 -350 {lab=PMIR}
+N 1880 -400 1840 -400 {lab=PDN}
+N 1920 -400 1960 -400 {lab=VIN}
+N 1920 -290 1920 -310 {lab=VIN}
+N 1920 -230 1920 -210 {lab=PB}
+N 1880 -260 1840 -260 {lab=PDN}
+N 1920 -260 1960 -260 {lab=VIN}
 C {iopin.sym} -600 -500 0 1 {name=p1 lab=VIN}
 C {iopin.sym} -600 460 0 1 {name=p2 lab=VSS}
 C {opin.sym} 1260 -180 0 0 {name=p3 lab=NB}
@@ -321,3 +359,75 @@ C {lab_pin.sym} 600 -100 0 0 {name=l14 lab=NREF}
 C {lab_pin.sym} 700 -100 2 0 {name=l15 lab=VSS}
 C {lab_wire.sym} 480 -40 0 0 {name=l16 lab=NR}
 C {lab_wire.sym} 1020 -100 0 0 {name=l17 lab=NB}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -400 0 0 {name=MPI
+w=2u
+l=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -300 0 0 {name=MNI
+w=1u
+l=0.6u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {ipin.sym} 1300 -350 0 0 {name=p5 lab=PD}
+C {opin.sym} 1520 -350 0 0 {name=p6 lab=PDN}
+C {lab_pin.sym} -500 -440 0 0 {name=l18 lab=PD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 -100 0 0 {name=MSPD
+w=1u
+l=0.6u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1720 -150 0 0 {name=l19 lab=S}
+C {lab_pin.sym} 1720 -50 0 0 {name=l20 lab=VSS}
+C {lab_pin.sym} 1640 -100 0 0 {name=l21 lab=PD}
+C {lab_pin.sym} 1760 -100 2 0 {name=l22 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 40 0 0 {name=MNPD
+w=1u
+l=0.6u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1720 -10 0 0 {name=l23 lab=NREF}
+C {lab_pin.sym} 1720 90 0 0 {name=l24 lab=VSS}
+C {lab_pin.sym} 1640 40 0 0 {name=l25 lab=PD}
+C {lab_pin.sym} 1760 40 2 0 {name=l26 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 180 0 0 {name=MNBPD
+w=1u
+l=0.6u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1720 130 0 0 {name=l27 lab=NB}
+C {lab_pin.sym} 1720 230 0 0 {name=l28 lab=VSS}
+C {lab_pin.sym} 1640 180 0 0 {name=l29 lab=PD}
+C {lab_pin.sym} 1760 180 2 0 {name=l30 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -400 0 0 {name=MPPD1
+w=1u
+l=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 1920 -450 0 0 {name=l31 lab=VIN}
+C {lab_pin.sym} 1920 -350 0 0 {name=l32 lab=PMIR}
+C {lab_pin.sym} 1840 -400 0 0 {name=l33 lab=PDN}
+C {lab_pin.sym} 1960 -400 2 0 {name=l34 lab=VIN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -260 0 0 {name=MPPD2
+w=1u
+l=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 1920 -310 0 0 {name=l35 lab=VIN}
+C {lab_pin.sym} 1920 -210 0 0 {name=l36 lab=PB}
+C {lab_pin.sym} 1840 -260 0 0 {name=l37 lab=PDN}
+C {lab_pin.sym} 1960 -260 2 0 {name=l38 lab=VIN}

@@ -26,6 +26,9 @@ a tenth of the mirror gm} 1240 -70 0 0 0.2 0.2 {}
 T {1 uA, half an NB unit,
 bounds the injection} 1210 55 0 0 0.2 0.2 {}
 T {matched to M10} 1540 -20 0 0 0.2 0.2 {}
+T {clamps X once OUT falls below X - |VTP|,
+wide so that OUT stays higher and the
+OpAmp winds up less} 680 230 0 0 0.2 0.2 {}
 N -300 -600 270 -600 {lab=VIN}
 N 270 -600 350 -600 {lab=VIN}
 N 350 -600 840 -600 {lab=VIN}
@@ -140,6 +143,10 @@ N 920 120 1080 120 {lab=VSS}
 N 1080 120 1160 120 {lab=VSS}
 N 1160 120 1520 120 {lab=VSS}
 N 1520 120 1600 120 {lab=VSS}
+N 620 230 620 210 {lab=X}
+N 620 290 620 310 {lab=VSS}
+N 580 260 540 260 {lab=OUT}
+N 620 260 660 260 {lab=X}
 C {iopin.sym} -300 -600 0 1 {name=p1 lab=VIN}
 C {iopin.sym} -300 120 0 1 {name=p2 lab=VSS}
 C {ipin.sym} -300 -320 0 0 {name=p3 lab=FB}
@@ -305,3 +312,14 @@ C {lab_wire.sym} 840 -10 3 0 {name=l15 lab=O2}
 C {lab_wire.sym} 1220 -100 0 0 {name=l16 lab=SA}
 C {lab_wire.sym} 1400 -100 0 0 {name=l17 lab=SB}
 C {lab_wire.sym} 1310 40 0 0 {name=l18 lab=NB}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 260 0 0 {name=MCL
+w=20u
+l=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 620 210 0 0 {name=l40 lab=X}
+C {lab_pin.sym} 620 310 0 0 {name=l41 lab=VSS}
+C {lab_pin.sym} 540 260 0 0 {name=l42 lab=OUT}
+C {lab_pin.sym} 660 260 2 0 {name=l43 lab=X}

@@ -11,8 +11,12 @@ T {matched to M1} 520 -125 0 0 0.2 0.2 {}
 T {VDSAT about 0.25 V, so GATE can
 rise to VIN - 0.4 V at no load} 100 -335 0 1 0.2 0.2 {}
 T {matched to M3} 540 -340 0 0 0.2 0.2 {}
+T {power-down pull-ups,
+L 0.5 um for 3.3 V of VGS} 720 -345 0 0 0.2 0.2 {}
 T {10 uA, five NB units} 400 -45 0 0 0.2 0.2 {}
-N -200 -380 120 -380 {lab=VIN}
+N -200 -380 -20 -380 {lab=VIN}
+N -20 -380 20 -380 {lab=VIN}
+N 20 -380 120 -380 {lab=VIN}
 N 120 -380 180 -380 {lab=VIN}
 N 180 -380 460 -380 {lab=VIN}
 N 460 -380 520 -380 {lab=VIN}
@@ -29,10 +33,23 @@ N 180 -270 180 -240 {lab=MIR}
 N 180 -240 260 -240 {lab=MIR}
 N 180 -240 180 -210 {lab=MIR}
 N 180 -210 180 -170 {lab=MIR}
-N -200 -210 180 -210 {lab=MIR}
+N -200 -210 -20 -210 {lab=MIR}
+N -20 -210 180 -210 {lab=MIR}
 N 460 -270 460 -240 {lab=GATE}
 N 460 -240 460 -170 {lab=GATE}
 N 460 -240 600 -240 {lab=GATE}
+N 600 -240 700 -240 {lab=GATE}
+N 700 -270 700 -240 {lab=GATE}
+N 520 -380 700 -380 {lab=VIN}
+N 700 -380 700 -330 {lab=VIN}
+N 700 -300 760 -300 {lab=VIN}
+N 760 -380 760 -300 {lab=VIN}
+N 700 -380 760 -380 {lab=VIN}
+N -20 -380 -20 -330 {lab=VIN}
+N -20 -300 20 -300 {lab=VIN}
+N 20 -380 20 -300 {lab=VIN}
+N -20 -270 -20 -210 {lab=MIR}
+N -200 -300 -60 -300 {lab=PDN}
 N -200 -140 140 -140 {lab=FB}
 N 500 -140 600 -140 {lab=VREF}
 N 180 -140 220 -140 {lab=VSS}
@@ -55,6 +72,22 @@ C {ipin.sym} 600 -140 0 1 {name=p4 lab=VREF}
 C {iopin.sym} -200 -210 0 1 {name=p5 lab=MIR}
 C {opin.sym} 600 -240 0 0 {name=p6 lab=GATE}
 C {ipin.sym} -200 -20 0 0 {name=p7 lab=NB}
+C {ipin.sym} -200 -300 0 0 {name=p8 lab=PDN}
+C {sg13g2_pr/sg13_hv_pmos.sym} -40 -300 0 0 {name=MPM
+w=1u
+l=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 680 -300 0 0 {name=MPG
+w=4u
+l=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 660 -300 0 0 {name=l4 lab=PDN}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -300 0 1 {name=M3
 w=32u
 l=2u

@@ -387,3 +387,64 @@ def peak_after_mv(t, vout, step: float = T_VIN_STEP, target: float = VOUT_NOM) -
     if not later.any():
         return None
     return (float(np.max(vout[later])) - target) * 1e3
+
+
+# POWER-DOWN
+
+PD_EDGE_FRACTION = 0.9      # PD's edge counts from where it leaves 90% of its high level
+WAKE_COARSE_BAND = 0.05     # coarse band, shows the climb apart from the amplifier's recovery
+
+
+def pd_edges(t, pd, fraction: float = PD_EDGE_FRACTION) -> tuple[float | None, float | None]:
+    """(rise, fall): when PD last rises through (1 - fraction) and last falls through fraction
+    of its highest value.  Either is None when PD has no such edge."""
+    high = float(np.max(pd))
+    if not high > 0:
+        return None, None
+    rises = [x for x, _, _, falling in crossings(t, pd, (1 - fraction) * high) if not falling]
+    falls = [x for x, _, _, falling in crossings(t, pd, fraction * high) if falling]
+    return (rises[-1] if rises else None), (falls[-1] if falls else None)
+
+
+def first_entry(t, v, start: float, target: float = VOUT_NOM,
+                band: float = WAKE_COARSE_BAND) -> float | None:
+    """Time from `start` until v first comes within band*target of target; None if never."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    inside = (np.abs(v - target) <= band * abs(target)) & (t >= start)
+    if not inside.any():
+        return None
+    return float(t[np.nonzero(inside)[0][0]]) - start
+
+
+def wakeup_figures(t, vout, pd) -> dict[str, float | None]:
+    """wakeup_us, coarse_us, overshoot_mv after PD falls; assert_peak_mv when PD rose in the run.
+
+    wakeup_us runs from the start of PD's falling edge until vout is within BAND of VOUT_NOM
+    for good.  assert_peak_mv is the highest vout while PD is high, above vout at its rise.
+    """
+    t = np.asarray(t, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    rise, fall = pd_edges(t, pd)
+    if fall is None:
+        raise ValueError("PD never falls in this run")
+    settle = settle_time(t, vout, start=fall)
+    coarse = first_entry(t, vout, fall)
+    figures = {
+        "wakeup_us": None if settle is None else settle * 1e6,
+        "coarse_us": None if coarse is None else coarse * 1e6,
+        "overshoot_mv": peak_after_mv(t, vout, step=fall),
+    }
+    if rise is not None and rise < fall:
+        during = (t >= rise) & (t <= fall)
+        figures["assert_peak_mv"] = (float(np.max(vout[during])) - float(np.interp(rise, t, vout))) * 1e3
+    return figures
+
+
+def powerdown_figures(t, i, vout) -> dict[str, float]:
+    """ipd_na: mean supply current over the second half of the run; vout_mv: highest |vout| there."""
+    t = np.asarray(t, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    later = t >= t[0] + IQ_WINDOW_START * (t[-1] - t[0])
+    return {"ipd_na": mean_supply_current_ua(t, i) * 1e3,
+            "vout_mv": float(np.max(np.abs(vout[later]))) * 1e3}

@@ -72,6 +72,18 @@ def bench_recovery(folder: Path) -> Figures:
     return {"recover_us": m.recovery_us(t, vout), "peak_mv": m.peak_after_mv(t, vout)}
 
 
+def bench_wakeup(folder: Path) -> Figures:
+    """wakeup.txt: v(vout) and v(pd) against time."""
+    t, (vout, pd) = m.read_real(folder / "wakeup.txt", 2)
+    return m.wakeup_figures(t, vout, pd)
+
+
+def bench_pd(folder: Path) -> Figures:
+    """pd.txt: i(vsup) and v(vout) against time, PD high throughout."""
+    t, (i, vout) = m.read_real(folder / "pd.txt", 2)
+    return m.powerdown_figures(t, i, vout)
+
+
 BENCHES = {
     "loop": bench_loop,
     "load": bench_load,
@@ -82,6 +94,8 @@ BENCHES = {
     "startup": bench_startup,
     "erramp": bench_erramp,
     "recovery": bench_recovery,
+    "wakeup": bench_wakeup,
+    "pd": bench_pd,
 }
 
 

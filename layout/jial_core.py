@@ -219,20 +219,26 @@ horizontal(2, NB_X, 127.0, sink_bar)
 via(NB_X, sink_bar, 2, 3)
 
 # BIAS PMOS
-# The start-up pull-up MPU1 to MPU8 is one eight-finger stack from VIN to S.
+# The start-up pull-up is MPU1, gated by PD, then MPU2 to MPU8 as one seven-finger stack to S.
 ntap(1.6, 55.0, WIDTH - 3.2)
 rect(NWELL, 0.9, 48.45, WIDTH - 0.9, 56.62)
 
-pullup = Mos("p", 2.4, 10, 8, 2.0, 50.0)
-pullup_bar = gates([(pullup, range(8))])
-vertical(1, 10.0, 47.4, pullup_bar, 0.26)
+mpu1 = Mos("p", 0.3, 10, 1, 2.0, 50.0)
+mpu1_bar = gates([(mpu1, [0])])
+mpu1.up([0], 55.5)
+pullup = Mos("p", 2.1, 10, 7, mpu1.right + 0.6, 50.0)
+pullup_bar = gates([(pullup, range(7))])
+rect(PSD, mpu1.x, mpu1.y - 0.4, pullup.right, pullup.top + 0.4)
+vertical(1, 20.0, 47.4, pullup_bar, 0.26)
+mpu1.up([1], 51.0)
+pullup.up([0], 51.0)
+horizontal(1, mpu1.strip(1) - 0.08, pullup.strip(0) + 0.08, 51.0, 0.26)
 # The inner strips of 0.3 um fingers hold too little Metal1 (M1.d), so they are lengthened.
-for i in range(1, 8):
+for i in range(1, 7):
     vertical(1, pullup.strip(i), 49.85, 50.45, 0.16)
-pullup.up([0], 55.5)
-via(pullup.strip(8), 50.15, 1, 2)
-vertical(2, pullup.strip(8), 48.3, 50.15)
-horizontal(2, pullup.strip(8), S_X, 48.3)
+via(pullup.strip(7), 50.15, 1, 2)
+vertical(2, pullup.strip(7), 48.3, 50.15)
+horizontal(2, pullup.strip(7), S_X, 48.3)
 via(S_X, 48.3, 2, 3)
 vertical(3, S_X, kick_bar, 48.3)
 
@@ -466,6 +472,102 @@ rect(METAL[5], X_X - 0.5, 92.0, X_X + 0.5, 93.0)
 rect(TOPVIA, X_X - 0.21, 92.29, X_X + 0.21, 92.71)
 rect(METAL[6], X_X - 1.0, 91.5, X_X + 1.0, 95.5)
 
+# POWER-DOWN BUSES
+# PD runs on Metal4 and PDN on Metal5 through the bias area, where neither layer has other use.
+PD_Y, PDN_Y, PDN_X = 46.0, 44.5, 42.0
+horizontal(4, 0.5, 147.0, PD_Y)
+horizontal(5, PDN_X, 144.77, PDN_Y)
+via(7.0, mpu1_bar, 1, 4)
+vertical(4, 7.0, PD_Y, mpu1_bar)
+
+# POWER-DOWN NMOS
+# MSPD, MNPD, MNBPD and the inverter's MNI on S, NREF, NB and PDN, under one PD bar.
+switches = []
+x = 138.0
+for net in ("S", "NREF", "NB", "PDN"):
+    switches.append(Mos("n", 1, 0.6, 1, x, 9.0))
+    x = switches[-1].right + 0.6
+switch_bar = gates([(device, [0]) for device in switches])
+horizontal(1, 137.4, switches[0].strip(0), switch_bar, 0.26)
+via(137.6, switch_bar, 1, 4)
+horizontal(4, 137.6, 147.0, switch_bar)
+vertical(4, 147.0, switch_bar, PD_Y)
+for device in switches:
+    device.up([0], 23.9)
+for device, riser, y in zip(switches, (S_X, NREF_X, NB_X), (14.0, 15.5, 17.0)):
+    device.up([1], y)
+    via(device.strip(1), y, 1, 2)
+    horizontal(2, riser, device.strip(1), y)
+    via(riser, y, 2, 3)
+vertical(3, NB_X, 17.0, 37.74)
+inverter_n = switches[3]
+inverter_n.up([1], 18.5)
+via(inverter_n.strip(1), 18.5, 1, 5)
+vertical(5, inverter_n.strip(1), 18.5, PDN_Y)
+
+# POWER-DOWN PMOS
+# The inverter's MPI, then MPPD1 and MPPD2 on PMIR and PB, in the free end of the PMOS row.
+mpi = Mos("p", 2, 0.5, 1, 88.0, 50.0)
+mpi_bar = gates([(mpi, [0])])
+horizontal(1, 87.3, mpi.strip(0), mpi_bar, 0.26)
+via(87.5, mpi_bar, 1, 4)
+vertical(4, 87.5, PD_Y, mpi_bar)
+mppd1 = Mos("p", 1, 0.5, 1, 91.0, 50.0)
+mppd2 = Mos("p", 1, 0.5, 1, 94.0, 50.0)
+mppd_bar = gates([(mppd1, [0]), (mppd2, [0])])
+via(93.0, mppd_bar, 1, 5)
+vertical(5, 93.0, PDN_Y, mppd_bar)
+for device in (mpi, mppd1, mppd2):
+    device.up([0], 55.5)
+via(mpi.strip(1), 50.5, 1, 5)
+vertical(5, mpi.strip(1), PDN_Y, 50.5)
+via(mppd1.strip(1), 50.5, 1, 4)
+vertical(4, mppd1.strip(1), 50.5, 51.5)
+horizontal(4, mppd1.strip(1), PMIR_X, 51.5)
+via(PMIR_X, 51.5, 3, 4)
+vertical(3, PMIR_X, 49.0, 51.5)
+via(mppd2.strip(1), 50.5, 1, 4)
+horizontal(4, mppd2.strip(1), sink.strip(0), 50.5)
+via(sink.strip(0), 50.5, 2, 4)
+vertical(2, sink.strip(0), pbrow_bar, 50.5)
+
+# GATE AND MIR PULL-UPS
+# MPG and MPM in their own NWell beside the injector, VIN brought over from the OTA mirror's tap.
+rect(NWELL, 38.9, 84.6, 43.9, 92.7)
+mpg = Mos("p", 4, 0.5, 1, 40.0, 86.0)
+mpm = Mos("p", 1, 0.5, 1, mpg.right + 0.6, 86.0)
+rect(PSD, mpg.x, mpg.y - 0.4, mpm.right, mpg.top + 0.4)
+pullup_gate_bar = gates([(mpg, [0]), (mpm, [0])])
+via(PDN_X, pullup_gate_bar, 1, 5)
+vertical(5, PDN_X, PDN_Y, pullup_gate_bar)
+ntap(39.6, 91.0, 3.6)
+horizontal(1, 24.0, 40.0, 91.5, 0.4)
+mpg.up([0], 91.5)
+mpm.up([0], 91.5)
+via(mpg.strip(1), 88.0, 1, 3)
+vertical(3, mpg.strip(1), GATE_Y, 88.0)
+via(mpg.strip(1), GATE_Y, 3, 4)
+horizontal(4, 38.0, mpg.strip(1), GATE_Y)
+via(mpm.strip(1), 86.5, 1, 3)
+vertical(3, mpm.strip(1), MIR_Y, 86.5)
+via(mpm.strip(1), MIR_Y, 3, 4)
+horizontal(4, m8.strip(0), mpm.strip(1), MIR_Y)
+
+# WIND-UP CLAMP MCL
+# Source and NWell on X, gate on OUT, drain to the tap row above.
+# The NWell stops 0.62 um short of the tap row (NW.f1), which sets the device's height.
+rect(NWELL, 115.3, 69.5, 127.0, 73.38)
+clamp = Mos("p", 20, 0.5, 8, 119.0, 70.2)
+clamp_bar = gates([(clamp, range(8))])
+rect(METAL[1], 121.81, clamp_bar - 0.13, 122.19, 69.94)
+via(122.0, 69.75, 1, 2)
+clamp.up(range(1, 8, 2), 74.4)
+clamp.join(range(0, 9, 2), 71.5)
+ntap(116.0, 70.2, 2.5, False)
+via(116.5, 71.5, 1, 2)
+horizontal(2, X_X, clamp.strip(0), 71.5)
+via(X_X, 71.5, 2, 3)
+
 # One ThickGateOx shape over every device and tap keeps the TGO spacing rules out of play.
 rect(THICKOX, -0.5, -0.5, WIDTH + 0.5, 93.7)
 
@@ -475,5 +577,6 @@ label("VIN", 3, 3.1, 60.0)
 label("FB", 4, 0.8, FB_Y)
 label("VREF", 4, 0.8, VREF_Y)
 label("GATE", 4, 0.8, GATE_Y)
+label("PD", 4, 0.8, PD_Y)
 
 layout.write(out)

@@ -1,6 +1,6 @@
 * Error amplifier and its bias, the drawn core
-.subckt jial_core VIN VSS FB VREF GATE
+.subckt jial_core VIN VSS FB VREF GATE PD
 
-xbias VIN VSS NB PB jial_bias
-xerramp VIN VSS FB VREF GATE NB PB jial_erramp
+xbias VIN VSS NB PB PD PDN jial_bias
+xerramp VIN VSS FB VREF GATE NB PB PDN jial_erramp
 .ends

@@ -50,7 +50,7 @@ def test_subckt_lines_rejects_missing(tmp_path):
 
 def instance_lines(lines):
     """Instance and wire-load lines, lower case, with the subcircuit's port names as the bench's nodes."""
-    ports = {"VIN": "vin", "VSS": "0", "VREF": "vref", "VOUT": "vout", "FB": "fb", "GATE": "gate"}
+    ports = {"VIN": "vin", "VSS": "0", "VREF": "vref", "VOUT": "vout", "FB": "fb", "GATE": "gate", "PD": "pd"}
     kept = []
     for line in lines:
         words = line.split()
@@ -63,7 +63,7 @@ def test_bench_regulator_is_jial_ldo():
     ldo = subckt_lines(ROOT / "spice" / "jial_ldo.spice", "jial_ldo")
     bench = (ROOT / "benches" / "regulator.inc").read_text().splitlines()
     assert instance_lines(bench) == instance_lines(ldo)
-    assert len(instance_lines(bench)) == 7
+    assert len(instance_lines(bench)) == 8
 
 
 def test_erramp_bench_takes_out_the_output_admittance(tmp_path):

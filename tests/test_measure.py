@@ -641,6 +641,73 @@ def test_startup_short_runs_and_low_output():
     assert got["ibias_ua"] == pytest.approx(2.0)
 
 
+# ---------------------------------------------------------------- power-down
+
+T_FALL = 52.1e-6    # PD leaves 90% of its high level: falls from 2 us + 50 us, 1 us edge
+
+
+def pd_wave(t):
+    """PD rising 2 to 3 us, falling 52 to 53 us, 3.3 V high."""
+    return np.interp(t, [0, 2e-6, 3e-6, 52e-6, 53e-6, 1], [0, 0, 3.3, 3.3, 0, 0])
+
+
+def wakeup_wave(t):
+    """2.496 V, a 20 mV bump while PD is high, 0 V until 62.1 us, then 2.6 V falling back
+    to 2.496 V with 5 us: the 5% band is entered at 62.1 us, 10 us after PD falls."""
+    v = np.full_like(t, m.VOUT_NOM)
+    v[(t > 3e-6) & (t < 4e-6)] += 0.020
+    v[(t >= 4e-6) & (t < 62.1e-6)] = 0.0
+    late = t >= 62.1e-6
+    v[late] = m.VOUT_NOM + 0.104 * np.exp(-(t[late] - 62.1e-6) / 5e-6)
+    return v
+
+
+def test_pd_edges_both_orders():
+    t = np.linspace(0, 100e-6, 1001)
+    rise, fall = m.pd_edges(t, pd_wave(t))
+    assert rise == pytest.approx(2.1e-6, abs=1e-9)
+    assert fall == pytest.approx(T_FALL, abs=1e-9)
+    low_high = np.interp(t, [0, 10e-6, 11e-6, 1], [3.3, 3.3, 0, 0])
+    assert m.pd_edges(t, low_high) == (None, pytest.approx(10.1e-6, abs=1e-9))
+    assert m.pd_edges(t, np.zeros_like(t)) == (None, None)
+
+
+def test_wakeup_figures_known_wave():
+    t = np.linspace(0, 160e-6, 16001)
+    got = m.wakeup_figures(t, wakeup_wave(t), pd_wave(t))
+    assert got["coarse_us"] == pytest.approx(10.0, abs=0.02)
+    assert got["wakeup_us"] == pytest.approx(10.0 + 5.0 * math.log(0.104 / 0.02496), abs=0.02)
+    assert got["overshoot_mv"] == pytest.approx(104.0, abs=0.1)
+    assert got["assert_peak_mv"] == pytest.approx(20.0, abs=0.1)
+
+
+def test_wakeup_counts_from_the_falling_edge_not_the_run():
+    t = np.linspace(0, 160e-6, 16001)
+    later = np.interp(t, [0, 2e-6, 3e-6, 62e-6, 63e-6, 1], [0, 0, 3.3, 3.3, 0, 0])
+    got = m.wakeup_figures(t, wakeup_wave(t), later)
+    assert got["wakeup_us"] == pytest.approx(10.0 + 5.0 * math.log(0.104 / 0.02496) - 10.0, abs=0.02)
+
+
+def test_wakeup_output_that_never_settles_gives_none():
+    t = np.linspace(0, 160e-6, 1601)
+    got = m.wakeup_figures(t, np.full_like(t, 3.0), pd_wave(t))
+    assert got["wakeup_us"] is None and got["coarse_us"] is None
+
+
+def test_wakeup_without_falling_pd_fails():
+    t = np.linspace(0, 160e-6, 1601)
+    with pytest.raises(ValueError):
+        m.wakeup_figures(t, wakeup_wave(t), np.zeros_like(t))
+
+
+def test_powerdown_figures_second_half_only():
+    t = np.linspace(0, 200e-6, 201)
+    current = np.where(t < 90e-6, -50e-6, -40e-9)
+    got = m.powerdown_figures(t, current, np.where(t < 90e-6, 2.5, -3e-3))
+    assert got["ipd_na"] == pytest.approx(40.0, rel=1e-6)
+    assert got["vout_mv"] == pytest.approx(3.0)
+
+
 # ---------------------------------------------------------------- command line
 
 def test_format_number():
@@ -697,6 +764,16 @@ def write_bench(folder: Path, bench: str) -> dict[str, float]:
         t = np.linspace(0, 80e-6, 8001)
         write_real(folder / "recovery.txt", t, recovery_wave(t))
         return {"recover_us": 5.0 * math.log(0.104 / (m.BAND * m.VOUT_NOM)), "peak_mv": 104.0}
+    if bench == "wakeup":
+        t = np.linspace(0, 160e-6, 16001)
+        write_real(folder / "wakeup.txt", t, wakeup_wave(t), pd_wave(t))
+        return {"wakeup_us": 5.0 * math.log(0.104 / (m.BAND * m.VOUT_NOM)) + 10.0,
+                "coarse_us": 10.0, "overshoot_mv": 104.0, "assert_peak_mv": 20.0}
+    if bench == "pd":
+        t = np.linspace(0, 200e-6, 201)
+        current = np.where(t < 90e-6, -50e-6, -40e-9)
+        write_real(folder / "pd.txt", t, current, np.where(t < 90e-6, 2.5, 3e-3))
+        return {"ipd_na": 40.0, "vout_mv": 3.0}
     raise AssertionError(bench)
 
 
