@@ -307,3 +307,45 @@ With the transient start, ``make crossings`` gives a value at every crossing (70
 -20 C). The compound-zero rows name the corner they bind at, so their entries at the
 crossings are not judged.
 
+
+Output noise
+------------
+
+The noise bench (``benches/noise.sp``) runs .noise at VOUT from 1 Hz to 10 MHz on the
+extracted core, from the same transient operating point as the other benches. Two things
+stopped its first runs:
+
+- A ``save`` line in the control block left .noise with nothing to store ("no data saved for
+  Noise analysis"), so the deck saves nothing.
+- After .noise the current plot holds the integrated totals, not the spectra, and ``wrdata``
+  found no ``onoise_spectrum``. The deck selects the spectra's plots by name.
+
+The post step integrates the density from 10 Hz to 100 kHz as a power law between samples,
+which is exact for white and 1/f noise. At tt and 50 uA it gives 47.823 uV, against 47.813 uV
+from ngspice's own ``onoise_total`` for a sweep of exactly that band (one-off run). One rhigh
+divider unit fed from a noiseless current source gives 6.2496 nV/sqrt(Hz) against 6.2496
+nV/sqrt(Hz) for sqrt(4kTR) at 27 C, so the kit's rhigh makes thermal noise in .noise, and the
+bench keeps that check as its row ``rhigh_noise``.
+
+Power-down and wake-up
+----------------------
+
+PD (active high at VIN level) turns the bias off through NMOS switches on S, NREF and NB and
+PMOS switches on PMIR and PB, gates the start-up pull-up's top device, pulls GATE and MIR to
+VIN, and discharges VOUT through a 4/1 NMOS in jial_pass. An inverter in jial_bias makes PDN.
+
+The first wake-up runs (schematic, tt) took 51 to 54 us against the 50 us row. VOUT entered
+5% after 9 to 10 us, then sat 72 mV high for 30 us. During the climb FB is far below VREF, so
+the OpAmp's first-stage node X ran up to 2.06 V (the pair's common source) while OUT sat at
+0.07 V. With the injector at its bound the OTA balances it only with FB 35 mV above VREF, and X
+had to come back by 1 V through C_M on a fraction of a microampere. We added MCL, a PMOS from X
+to VSS with its gate on OUT and its NWell on X. It is off while OUT sits near VREF, and
+conducts once OUT falls below X - VTP, which holds X near its working value. At 2/1 it gave
+28 us at tt and 49 us at slow. At 20/0.5 OUT stays higher and wake-up is 23 to 24 us at tt,
+42 to 44 us at slow and 10 to 11 us at fast (``signoff sim signoff/jial.toml wakeup``,
+schematic). Parking X during power-down would not help, because the climb saturates the
+OpAmp within about 4 us from any start.
+
+PD's falling edge stopped some 5 mA runs with a timestep too small on VIN, so the wake-up
+bench caps the step at 10 ns. The power-down current bench takes no rshunt, because its
+picoamps would add to the leakage it measures.

@@ -229,3 +229,75 @@ run signoff/jial.toml`` on the extracted core unless the text says otherwise.
        scratch runs on the schematic, but each broke another row (pm_low, or the injector's
        range at slow), so none is kept and the architecture is unchanged.
      - Stretch row ``psrr_100k``, listed in ``signoff/pending`` with its best figure.
+
+Power-down pin
+--------------
+
+The PD pin changed the architecture, so the plan with its power-down section was reviewed
+again, by a reviewer given only the specification and the changed plan. The reviewer worked
+PD during start-up, PD at VIN 3.0 V and the slow corner, short PD pulses with VOUT still
+charged, and leakage at 85 C, by hand and with switch-level ngspice runs on the kit's devices.
+No high fault was found. The findings and what became of them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 35 22
+
+   * - id
+     - severity
+     - failing case
+     - fix, or the reason for none
+     - test or run that covers it
+   * - P1
+     - medium
+     - Wake-up at slow had no budget. The OTA tail (about 6 uA) must swing Cc from +3.0 V to
+       -0.6 V before VOUT arrives (16 to 20 us), and the saturated OpAmp then holds VOUT
+       about 70 mV high until it recovers. The first schematic run confirmed it: 51 to 54 us
+       at tt, with VOUT parked 72 mV high while the OpAmp's first-stage node X came back
+       from 2.06 V.
+     - A wind-up clamp MCL (PMOS 20/0.5, source and NWell on X, gate on OUT, drain to VSS)
+       holds X once OUT falls below X - VTP, so the OpAmp winds up less during the climb.
+       Wake-up is 24 us at tt, 44 us at slow and 11 us at fast on the schematic. Parking
+       the first stage during power-down was tried in reasoning and dropped, because the
+       climb itself saturates the OpAmp within about 4 us whatever its start.
+     - Rows ``wakeup`` and ``pdpulse_wakeup`` at every corner; the bench also prints the
+       entry into 5% (``coarse_us``) so the climb and the recovery show apart.
+   * - P2
+     - low
+     - The OpAmp's first-stage nodes do not decay in power-down on any practical time
+       scale (C_M against picoamps), so a wake-up from a long power-down covers one start
+       state of many.
+     - The plan's wording is corrected. The wake-up bench now asserts PD on a regulating
+       output, so the amplifiers wake from the state that a real power-down leaves.
+     - Row ``pdpulse_wakeup`` with PD high for 2 us and 20 us.
+   * - P3
+     - low
+     - No bench applied a PD rising edge to a running regulator.
+     - Every wake-up run starts regulating and asserts PD at 2 us; the bench prints the
+       output's peak while PD is high (``assert_peak_mv``).
+     - ``benches/wakeup.sp``.
+   * - P4
+     - low
+     - The plan's mismatch budget (2.7 mV sigma at VOUT) puts 3 sigma at 0.32%, above the
+       0.3% of the spread row.
+     - None needed for the switches, which add microvolts. The spread row is judged from
+       the fixed-seed Monte Carlo run itself, which reads -5.47 to +5.98 mV before PD and
+       is rerun with the switches in every sign-off.
+     - Row ``vout_spread``.
+   * - P5
+     - low
+     - PDN had no defined route through the hierarchy.
+     - jial_bias VIN VSS NB PB PD PDN, jial_ota with PDN last, jial_erramp with PDN last,
+       jial_core with PD last, jial_pass VIN VOUT GATE PD VSS, jial_ldo with PD after VOUT.
+       Every bench holds PD low through its own source.
+     - ``tests/test_cells.py`` port lists; ``tests/test_benches.py`` compares the bench
+       include with jial_ldo; LVS of jial_core.
+
+Checked and found sound in that review: the power-down current at ff 85 C (about 16 to 20 nA
+by hand and switch-level runs, the pass device's 14.6 nA being most of it), the discharge
+of VOUT (within 25 mV of 0 V 2.7 to 2.8 us after PD starts to rise), the inverter's switching
+point (1.37 to 1.58 V over the corners), the order of the switches on both edges, the bias
+restart (S reaches 2 V 1.1 us after PD starts to fall at ss -20 C), PD high or toggled during
+the 10 us supply ramp, leakage into GATE and MIR at 85 C (about 30 pA and 16 pA), the
+switches' capacitance on GATE and MIR (1.8 fF and 0.5 fF), and the gate-length rule for 3.3 V
+of VGS.

@@ -84,6 +84,21 @@ def bench_pd(folder: Path) -> Figures:
     return m.powerdown_figures(t, i, vout)
 
 
+def bench_noise(folder: Path) -> Figures:
+    """noise.txt: output noise density at VOUT; rhigh.txt: a lone rhigh's output and input noise.
+
+    The temperature for 4kT comes from SIGNOFF_TEMP.
+    """
+    f, (density,) = m.read_real(folder / "noise.txt", 1)
+    figures = m.noise_figures(f, density)
+    f_rhigh, (onoise, inoise) = m.read_real(folder / "rhigh.txt", 2)
+    temp = os.environ.get("SIGNOFF_TEMP")
+    if temp is None:
+        raise ValueError("SIGNOFF_TEMP is not set, so 4kT is unknown")
+    figures["rhigh_noise_ratio"] = m.rhigh_thermal_ratio(f_rhigh, onoise, inoise, float(temp))
+    return figures
+
+
 BENCHES = {
     "loop": bench_loop,
     "load": bench_load,
@@ -96,6 +111,7 @@ BENCHES = {
     "recovery": bench_recovery,
     "wakeup": bench_wakeup,
     "pd": bench_pd,
+    "noise": bench_noise,
 }
 
 
