@@ -14,10 +14,11 @@ iload vout 0 {iload}
 ccol vout 0 {ccol}
 
 * Operating point from a 1 ms transient from rest, VIN held at its supply by .ic, without Newton
-* or stepping (design notes, operating points at VIN 3.0 V).
+* or stepping (design notes, operating points at VIN 3.0 V). Its step is 100 ns here, because
+* with 500 ns two of the 40 mismatch samples stopped with a timestep too small.
 .ic v(vin)={vtop}
 .control
-optran 0 0 0 500n 1m 0
+optran 0 0 0 100n 1m 0
 op
 let vos = 1000 * (v(fb) - v(vref))
 echo "vos_mv = $&vos"
