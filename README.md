@@ -105,6 +105,26 @@ step's peak up to 460 mV. The benches take their operating point from a 1 ms tra
 because Newton does not converge on the extracted core at VIN 3.0 V; the sign-off command
 notes this for each bench, and the design notes give the check against Newton's solution.
 
+## Power-down
+
+PD, active high at VIN level, is a port of jial_ldo after VOUT. While it is high the pass
+device is held off, the bias and both amplifiers draw no current and VOUT is discharged. The
+switches sit in the drawn core, except the discharge device beside the pass device. A
+wind-up clamp on the OpAmp's first stage keeps the wake-up short (`doc/design_notes.rst`,
+power-down and wake-up). From `signoff run signoff/jial.toml` with the extracted core:
+
+| figure | value | unit | limit | where |
+|---|---|---|---|---|
+| supply current with PD high, no load (own row) | 17.2 | nA | at most 1000 | fast |
+| VOUT while PD is high (own row) | 0.013 | mV | at most 25 | fast |
+| wake-up into 1% from PD's falling edge, PD high for 50 us (own row) | 44.1 | us | at most 50 | slow, 5 mA |
+| the same after PD pulses of 2 and 20 us (own row) | 44.1 | us | at most 50 | slow, 5 mA |
+| peak above 2.496 V after wake-up (own stretch row) | 68.2 | mV | at most 125 | tt, 50 uA |
+
+With the switches and the clamp in, line regulation reads at most 0.0023 %/V (fast, 5 mA),
+against 8.9e-5 %/V before. The results table above is from the run before power-down was
+added, and is rerun with the model.
+
 ## Use
 
 The project needs ngspice, xschem, KLayout with its Python module, Magic, netgen, the IHP
