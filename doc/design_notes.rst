@@ -398,3 +398,25 @@ The model does not include the bias restart time after PD falls. The undershoot 
 stretch row and stays in ``signoff/pending``. The extracted regulator gives 300.5 mV for the
 same step, so the model is not the cause: Cc couples the output's dip to GATE and the OTA's
 10 uA slews 29 pF at about 0.3 V/us.
+Power-down and wake-up
+----------------------
+
+PD (active high at VIN level) turns the bias off through NMOS switches on S, NREF and NB and
+PMOS switches on PMIR and PB, gates the start-up pull-up's top device, pulls GATE and MIR to
+VIN, and discharges VOUT through a 4/1 NMOS in jial_pass. An inverter in jial_bias makes PDN.
+
+The first wake-up runs (schematic, tt) took 51 to 54 us against the 50 us row. VOUT entered
+5% after 9 to 10 us, then sat 72 mV high for 30 us. During the climb FB is far below VREF, so
+the OpAmp's first-stage node X ran up to 2.06 V (the pair's common source) while OUT sat at
+0.07 V. With the injector at its bound the OTA balances it only with FB 35 mV above VREF, and X
+had to come back by 1 V through C_M on a fraction of a microampere. We added MCL, a PMOS from X
+to VSS with its gate on OUT and its NWell on X. It is off while OUT sits near VREF, and
+conducts once OUT falls below X - VTP, which holds X near its working value. At 2/1 it gave
+28 us at tt and 49 us at slow. At 20/0.5 OUT stays higher and wake-up is 23 to 24 us at tt,
+42 to 44 us at slow and 10 to 11 us at fast (``signoff sim signoff/jial.toml wakeup``,
+schematic). Parking X during power-down would not help, because the climb saturates the
+OpAmp within about 4 us from any start.
+
+PD's falling edge stopped some 5 mA runs with a timestep too small on VIN, so the wake-up
+bench caps the step at 10 ns. The power-down current bench takes no rshunt, because its
+picoamps would add to the leakage it measures.

@@ -72,6 +72,18 @@ def bench_recovery(folder: Path) -> Figures:
     return {"recover_us": m.recovery_us(t, vout), "peak_mv": m.peak_after_mv(t, vout)}
 
 
+def bench_wakeup(folder: Path) -> Figures:
+    """wakeup.txt: v(vout) and v(pd) against time."""
+    t, (vout, pd) = m.read_real(folder / "wakeup.txt", 2)
+    return m.wakeup_figures(t, vout, pd)
+
+
+def bench_pd(folder: Path) -> Figures:
+    """pd.txt: i(vsup) and v(vout) against time, PD high throughout."""
+    t, (i, vout) = m.read_real(folder / "pd.txt", 2)
+    return m.powerdown_figures(t, i, vout)
+
+
 def bench_noise(folder: Path) -> Figures:
     """noise.txt: output noise density at VOUT; rhigh.txt: a lone rhigh's output and input noise.
 
@@ -97,6 +109,8 @@ BENCHES = {
     "startup": bench_startup,
     "erramp": bench_erramp,
     "recovery": bench_recovery,
+    "wakeup": bench_wakeup,
+    "pd": bench_pd,
     "noise": bench_noise,
 }
 
