@@ -398,6 +398,7 @@ The model does not include the bias restart time after PD falls. The undershoot 
 stretch row and stays in ``signoff/pending``. The extracted regulator gives 300.5 mV for the
 same step, so the model is not the cause: Cc couples the output's dip to GATE and the OTA's
 10 uA slews 29 pF at about 0.3 V/us.
+
 Power-down and wake-up
 ----------------------
 
