@@ -5,8 +5,9 @@ V {}
 S {}
 E {}
 T {Pass device and Miller capacitor} -300 -320 0 0 0.4 0.4 {}
-T {VDSAT 0.31 V at 5 mA on every
-corner, Cgg 1.5 pF} 540 -120 0 0 0.2 0.2 {}
+T {VDSAT at most 0.25 V at 5 mA,
+Cgg about 2.9 pF, wide so that the
+5 mA step needs little more drive} 540 -120 0 0 0.2 0.2 {}
 T {discharges VOUT in power-down,
 L 1 um for 3.3 V of VGS} 780 60 0 0 0.2 0.2 {}
 T {Cc of 29 pF in four units,
@@ -57,9 +58,9 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 420 -100 0 0 {name=MP
-w=960u
+w=1920u
 l=0.5u
-ng=96
+ng=192
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}

@@ -72,7 +72,25 @@ def supply_rejection():
     axis.grid(True, which="both", alpha=0.3)
     finish(figure, axis, "Supply rejection at 5 mA, 400 pF", "psrr.png", ncol=1)
 
+
+def wakeup():
+    figure, axis = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        for load in ("50u", "5m"):
+            folder = RUNS / "wakeup" / f"{corner}_ccol_100p_iload_{load}"
+            t, (vout, pd) = measure.read_real(folder / "wakeup.txt", 2)
+            _, falls = measure.pd_edges(t, pd)
+            axis.plot((t - falls) * 1e6, vout, label=f"{corner}, {load}A")
+    axis.axhspan(2.496 * 0.99, 2.496 * 1.01, color="0.85")
+    axis.set_xlabel("time after PD falls (us)")
+    axis.set_ylabel("VOUT (V)")
+    axis.set_xlim(-5, 80)
+    axis.grid(True, alpha=0.3)
+    finish(figure, axis, "Wake-up after 50 us of power-down, 400 pF", "wakeup.png")
+
+
 if __name__ == "__main__":
     loop_gain()
     startup()
     supply_rejection()
+    wakeup()
