@@ -26,11 +26,11 @@ iinj 0 gate dc 0 ac 0
 
 cw_gate gate 0 150f
 
-* Operating point from a 1 ms transient from rest, VIN held at its supply by .ic, without Newton
-* or stepping (design notes, operating points at VIN 3.0 V).
+* Operating point from a 1 ms transient from rest in 100 ns steps, VIN held at its supply by
+* .ic, without Newton or stepping (design notes, operating points at VIN 3.0 V).
 .ic v(vin)={vtop}
 .control
-optran 0 0 0 500n 1m 0
+optran 0 0 0 100n 1m 0
 save i(vsense) v(fbin) v(gate)
 ac dec 20 10 10meg
 let ia = i(vsense)

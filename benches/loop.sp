@@ -26,10 +26,8 @@ ccol vout 0 {ccol}
 vprobe vout vfbtop dc 0 ac 1
 iprobe 0 vout dc 0 ac 0
 
-* Operating point from a 1 ms transient from rest, VIN held at its supply by .ic, without Newton
-* or stepping (design notes, operating points at VIN 3.0 V). Its step is 100 ns here, because
-* with 500 ns and the 1920 um pass device the run at fast, 500 uA and no column load stopped
-* with a timestep too small.
+* Operating point from a 1 ms transient from rest in 100 ns steps, VIN held at its supply by
+* .ic, without Newton or stepping (design notes, operating points at VIN 3.0 V).
 .ic v(vin)={vtop}
 .control
 optran 0 0 0 100n 1m 0

@@ -21,11 +21,11 @@ ccol vout 0 {ccol}
 irhigh 0 rhigh dc 0 ac 1
 xrhigh rhigh 0 0 rhigh w=14u l=24u m=1 b=0
 
-* Operating point from a 1 ms transient from rest, VIN held at its supply by .ic, without Newton
-* or stepping (design notes, operating points at VIN 3.0 V). KLU must stay off, as it breaks .noise.
+* Operating point from a 1 ms transient from rest in 100 ns steps, VIN held at its supply by
+* .ic, without Newton or stepping (design notes, operating points at VIN 3.0 V). KLU must stay off, as it breaks .noise.
 .ic v(vin)={vtop}
 .control
-optran 0 0 0 500n 1m 0
+optran 0 0 0 100n 1m 0
 
 * No .save here, because it keeps .noise from storing its spectra.
 * Each noise run leaves its spectra in one plot and the totals in the next, so the spectra of the

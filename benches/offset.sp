@@ -13,9 +13,8 @@ vpd pd 0 0
 iload vout 0 {iload}
 ccol vout 0 {ccol}
 
-* Operating point from a 1 ms transient from rest, VIN held at its supply by .ic, without Newton
-* or stepping (design notes, operating points at VIN 3.0 V). Its step is 100 ns here, because
-* with 500 ns two of the 40 mismatch samples stopped with a timestep too small.
+* Operating point from a 1 ms transient from rest in 100 ns steps, VIN held at its supply by
+* .ic, without Newton or stepping (design notes, operating points at VIN 3.0 V).
 .ic v(vin)={vtop}
 .control
 optran 0 0 0 100n 1m 0

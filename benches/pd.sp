@@ -16,10 +16,11 @@ rpd pdsrc pd 1k
 .include benches/regulator.inc
 ccol vout 0 {ccol}
 
-* Operating point from a 1 ms transient from rest, VIN held at its supply by .ic.
+* Operating point from a 1 ms transient from rest in 100 ns steps, VIN held at its supply by
+* .ic, without Newton or stepping (design notes, operating points at VIN 3.0 V).
 .ic v(vin)={vdd}
 .control
-optran 0 0 0 500n 1m 0
+optran 0 0 0 100n 1m 0
 save i(vsup) v(vout)
 tran 100n 200u
 wrdata pd.txt i(vsup) v(vout)

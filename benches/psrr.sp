@@ -13,11 +13,11 @@ vpd pd 0 0
 iload vout 0 {iload}
 ccol vout 0 {ccol}
 
-* Operating point from a 1 ms transient from rest, VIN held at its supply by .ic, without Newton
-* or stepping (design notes, operating points at VIN 3.0 V).
+* Operating point from a 1 ms transient from rest in 100 ns steps, VIN held at its supply by
+* .ic, without Newton or stepping (design notes, operating points at VIN 3.0 V).
 .ic v(vin)={vtop}
 .control
-optran 0 0 0 500n 1m 0
+optran 0 0 0 100n 1m 0
 save v(vout)
 ac dec 20 10 10meg
 wrdata psrr.txt v(vout)

@@ -19,11 +19,11 @@ xsmn1 xcore.xbias.nref sense_mn1
 xstail xcore.nb xcore.xerramp.xota.tail sense_tail
 xsm4 vin xcore.xerramp.mir gate sense_m4
 
-* Operating point from a 1 ms transient from rest, VIN held at its supply by .ic, without Newton
-* or stepping (design notes, operating points at VIN 3.0 V).
+* Operating point from a 1 ms transient from rest in 100 ns steps, VIN held at its supply by
+* .ic, without Newton or stepping (design notes, operating points at VIN 3.0 V).
 .ic v(vin)={vtop}
 .control
-optran 0 0 0 500n 1m 0
+optran 0 0 0 100n 1m 0
 op
 echo "vout_v = $&v(vout)"
 let tail = v(xcore.xerramp.xota.tail) - @n.xstail.xm.nsg13_hv_nmos[vdss]

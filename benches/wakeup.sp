@@ -21,10 +21,11 @@ rpd pdsrc pd 1k
 rload vout 0 {2.496 / iload}
 ccol vout 0 {ccol}
 
-* Operating point from a 1 ms transient from rest, VIN held at its supply by .ic.
+* Operating point from a 1 ms transient from rest in 100 ns steps, VIN held at its supply by
+* .ic, without Newton or stepping (design notes, operating points at VIN 3.0 V).
 .ic v(vin)={vdd}
 .control
-optran 0 0 0 500n 1m 0
+optran 0 0 0 100n 1m 0
 save v(vout) v(pd)
 * The step is capped at 10 ns, because PD's falling edge stopped runs at 5 mA with a
 * timestep too small.

@@ -26,9 +26,9 @@ a tenth of the mirror gm} 1240 -70 0 0 0.2 0.2 {}
 T {1 uA, half an NB unit,
 bounds the injection} 1210 55 0 0 0.2 0.2 {}
 T {matched to M10} 1540 -20 0 0 0.2 0.2 {}
-T {clamps X once OUT falls below X - |VTP|,
-wide so that OUT stays higher and the
-OpAmp winds up less} 680 230 0 0 0.2 0.2 {}
+T {wind-up clamp, conducts once X - OUT
+passes VTN; OUT as source lifts VTN to
+0.8 V at VSB 1.2 V, so it leaks fA in use} 680 230 0 0 0.2 0.2 {}
 N -300 -600 270 -600 {lab=VIN}
 N 270 -600 350 -600 {lab=VIN}
 N 350 -600 840 -600 {lab=VIN}
@@ -312,14 +312,14 @@ C {lab_wire.sym} 840 -10 3 0 {name=l15 lab=O2}
 C {lab_wire.sym} 1220 -100 0 0 {name=l16 lab=SA}
 C {lab_wire.sym} 1400 -100 0 0 {name=l17 lab=SB}
 C {lab_wire.sym} 1310 40 0 0 {name=l18 lab=NB}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 260 0 0 {name=MCL
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 260 0 0 {name=MCL
 w=20u
-l=0.5u
-ng=1
+l=0.6u
+ng=8
 m=1
-model=sg13_hv_pmos
+model=sg13_hv_nmos
 spiceprefix=X}
 C {lab_pin.sym} 620 210 0 0 {name=l40 lab=X}
-C {lab_pin.sym} 620 310 0 0 {name=l41 lab=VSS}
-C {lab_pin.sym} 540 260 0 0 {name=l42 lab=OUT}
-C {lab_pin.sym} 660 260 2 0 {name=l43 lab=X}
+C {lab_pin.sym} 620 310 0 0 {name=l41 lab=OUT}
+C {lab_pin.sym} 540 260 0 0 {name=l42 lab=X}
+C {lab_pin.sym} 660 260 2 0 {name=l43 lab=VSS}

@@ -51,8 +51,9 @@ Dropout sweep too short
 
 The dropout deck first swept VIN from 3.3 V down to 2.6 V, as the plan's port table gives.
 The output still held 2.496 V at 2.6 V, so no 1% point existed and the bench printed nothing.
-The 960 um pass device has about 10 Ohm of on-resistance at 5 mA with the gate pulled low.
-The sweep now reaches 2.3 V, and the dropout at slow is 48 mV.
+The 960 um pass device had about 10 Ohm of on-resistance at 5 mA with the gate pulled low.
+The sweep now reaches 2.3 V. The dropout at slow was 48 mV, and is 24 mV with the 1920 um
+device of the load-step note below.
 
 Zero-state start did not converge
 ---------------------------------
@@ -263,7 +264,7 @@ only the start failed. Taking the four shorted dummy devices out of the extracte
 let gmin stepping complete, but the dummies are drawn because the pairs' matching needs them.
 
 Every bench that takes an operating point now asks ngspice for it by a 1 ms transient from
-rest (``optran 0 0 0 500n 1m 0``) and skips Newton and the stepping, whose failure leaves NaN
+rest (``optran 0 0 0 100n 1m 0``) and skips Newton and the stepping, whose failure leaves NaN
 for the transient to start from. At ss 85 C and 50 uA the 1 ms transient gives 2.4960025 V
 against the temperature sweep's 2.4960025 V (40 nV apart); stopped at 100 us it was 46 uV
 short. At tt and 50 uA, where Newton converges from the nodesets, the two starts give
@@ -280,6 +281,10 @@ be unsettled; the run's length and these comparisons are the answer to that note
   in one deck, the other way round in another). Each bench now starts the transient with VIN
   at its supply (``.ic v(vin)``), and all three test decks then passed at 100 ns, 200 ns,
   500 ns and 1 us.
+- With the 1920 um pass device and the NMOS wind-up clamp, 500 ns steps stopped single runs
+  of the loop, wake-up and power-down benches with a timestep too small (fast at 500 uA
+  without column load, and slow), and two of the 40 mismatch samples had stopped the same
+  way before. Every such bench and the model bench now step at 100 ns.
 - ngspice's own source ramp for this transient (its sixth argument) left the 50 uA load
   source off at the end: the supply current read 64 uA against 114 uA and VOUT 2.4955 V.
   It is not used.
@@ -399,6 +404,40 @@ stretch row and stays in ``signoff/pending``. The extracted regulator gives 300.
 same step, so the model is not the cause: Cc couples the output's dip to GATE and the OTA's
 10 uA slews 29 pF at about 0.3 V/us.
 
+Load-step undershoot
+--------------------
+
+With the 960 um pass device the model's undershoot for the 50 uA to 5 mA step with a 1 us
+edge read 300.0 mV at tt, 326.5 mV at slow and 265.0 mV at fast, against the 300 mV stretch
+row. The extracted regulator gave 300.5 mV for the same step at tt, so the model was not the
+cause. Cc couples about 0.95 of the output's dip to GATE, and the OTA's tail slews Cc at
+only 0.2 V/us at slow, so the output must fall by about the extra gate drive that the pass
+device needs at 5 mA. That drive is 0.41 V at slow with 960 um.
+
+A wider device needs less. The model bench at slow on the schematic
+(``signoff sim signoff/jial.toml model --corner slow --schematic``) gave:
+
+=========  ============  ==============
+pass W     undershoot    at tt and fast
+=========  ============  ==============
+960 um     326.5 mV
+1440 um    281.9 mV
+1920 um    257.3 mV      239.2, 218.8 mV
+=========  ============  ==============
+
+The pass device is now 1920 um by 0.5 um (ng=192). Its gate capacitance grows from about 1.8
+to 3.5 pF at 5 mA, which Cc of 29 pF still dominates, so the crossover stays where it was and
+the no-load phase margin moves from 48.3 to 48.7 deg. The dropout at slow falls from 47.7 to
+23.8 mV and the power-down current at fast rises from 17.2 to 31.7 nA. Recovery after the
+VIN step from 2.3 V grows from 30.9 to 35.1 us, inside the 50 us row, and the step's peak
+from 450 to 474 mV, a stretch row that was already missed. Figures are from the whole
+``signoff run signoff/jial.toml`` before and after the change, with the extracted core.
+
+In the first whole run with the wider device the loop bench at fast, 500 uA and no column
+load stopped with a timestep too small in its 1 ms transient to the operating point. The
+loop bench now steps that transient at 100 ns, as the offset bench already did, and so does every
+bench that takes its operating point from it (operating points at VIN 3.0 V).
+
 Power-down and wake-up
 ----------------------
 
@@ -417,6 +456,25 @@ conducts once OUT falls below X - VTP, which holds X near its working value. At 
 42 to 44 us at slow and 10 to 11 us at fast (``signoff sim signoff/jial.toml wakeup``,
 schematic). Parking X during power-down would not help, because the climb saturates the
 OpAmp within about 4 us from any start.
+
+That PMOS clamp cost most of the DC loop gain at fast. In regulation X sits only 0.11 V above
+OUT (1.31 V and 1.20 V at ff 85 C), and VTP there is 0.51 V, so the 20/0.5 device leaked
+1.3 nA with 27.5 nS of transconductance. Its gate is on OUT, which moves by the second
+stage's gain of about 700 against X, so X saw about 19 uS against its own 14 nS. The model
+fit showed it first, with an OpAmp-to-OTA gain ratio of 40 at fast against 41,800 at tt, and
+the load regulation at fast read 0.0037% against 3.8e-6% at tt. A longer PMOS (20/2) still
+leaked 3 nS, and an NWell on VIN, which raised VTP to 1.14 V, let OUT fall too far and made
+wake-up at slow 65 us. A source follower from VIN (gate X, source OUT) gave 66 us.
+
+MCL is now an NMOS diode from X to OUT (20/0.6, eight fingers, gate and drain on X). Its
+source sits on OUT at 1.2 V in regulation, so the body effect lifts VTN to 0.79 V at ff
+85 C and it leaks 28 fA. During the climb OUT falls towards VSS, VTN drops back to about
+0.5 V, and the diode caps X - OUT much as the PMOS did. Wake-up at slow (schematic) was 47.3,
+46.4, 46.3 and 45.8 us at 10, 20, 40 and 80 um, so the width matters little and 20 um fits
+the PMOS's place in the core. On the extracted core the load regulation at fast is 6.3e-6%
+and wake-up at slow 46.5 us (``signoff sim signoff/jial.toml load --corner fast`` and
+``wakeup --corner slow``). With the NMOS the wake-up bench's 1 ms transient to the operating
+point stopped at slow with a timestep too small in 500 ns steps, so it steps at 100 ns.
 
 PD's falling edge stopped some 5 mA runs with a timestep too small on VIN, so the wake-up
 bench caps the step at 10 ns. The power-down current bench takes no rshunt, because its

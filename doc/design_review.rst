@@ -259,7 +259,9 @@ No high fault was found. The findings and what became of them:
        holds X once OUT falls below X - VTP, so the OpAmp winds up less during the climb.
        Wake-up is 24 us at tt, 44 us at slow and 11 us at fast on the schematic. Parking
        the first stage during power-down was tried in reasoning and dropped, because the
-       climb itself saturates the OpAmp within about 4 us whatever its start.
+       climb itself saturates the OpAmp within about 4 us whatever its start. The PMOS
+       leaked enough at fast to cost most of the DC loop gain, so MCL is now an NMOS diode
+       (20/0.6) from X to OUT, and wake-up at slow is 46.5 us on the extracted core.
      - Rows ``wakeup`` and ``pdpulse_wakeup`` at every corner; the bench also prints the
        entry into 5% (``coarse_us``) so the climb and the recovery show apart.
    * - P2
@@ -301,3 +303,74 @@ restart (S reaches 2 V 1.1 us after PD starts to fall at ss -20 C), PD high or t
 the 10 us supply ramp, leakage into GATE and MIR at 85 C (about 30 pA and 16 pA), the
 switches' capacitance on GATE and MIR (1.8 fF and 0.5 fF), and the gate-length rule for 3.3 V
 of VGS.
+
+Wider pass device
+-----------------
+
+Doubling the pass device to 1920 um by 0.5 um changed a block budget of the plan (W about
+800 um, Cgate about 2 pF), so the change was reviewed by a reviewer given only the
+specification and the changed plan. The reviewer characterised the kit's sg13_hv_pmos alone
+at both widths and ran a reduced regulator (the OTA as a current-limited transconductor, Cc,
+Cout and the divider as ideal elements), which reproduced 326 mV and 257 mV of undershoot at
+slow for 960 and 1920 um. No high fault was found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 35 22
+
+   * - id
+     - severity
+     - failing case
+     - fix, or the reason for none
+     - test or run that covers it
+   * - W1
+     - medium
+     - The undershoot row is judged on the model, whose crossover check cannot see the pass
+       width, so a model that kept the old pass parameters would still pass that check and
+       print about 326 mV.
+     - None needed in the model. The model bench fits kp, vth, n, lambda and the gate
+       capacitances from runs of jial_pass itself at 50 uA, 500 uA and 5 mA at each corner,
+       so its undershoot follows the width (326.5 mV at 960 um, 257.3 mV at 1920 um, slow).
+       ``make sweeps`` steps the extracted regulator beside the model.
+     - Row ``undershoot`` at every corner; ``doc/model_check.csv`` (tt, 5 mA step).
+   * - W2
+     - low
+     - Capacitance on GATE eats the undershoot margin, about 7.7 mV per pF at slow in the
+       reduced regulator, so about 5.5 pF would use up the 43 mV left.
+     - None needed. The model's GATE capacitance is fitted from the extracted core's output
+       admittance, and the bench adds the 150 fF wire load of the top level.
+     - Row ``undershoot`` on the extracted core.
+   * - W3
+     - low
+     - The plan's figures for the pass cell (W about 800 um, Cgate about 2 pF, 0.94 of the
+       output's step at GATE, 0.45 V more gate drive at 5 mA) no longer hold. At 1920 um Cgg
+       is 2.0 to 3.6 pF, the coupling 0.91 to 0.94 and the extra drive 0.31 V at slow and
+       0.37 V at fast.
+     - The datasheet's section on the small pass device and the design note on the
+       load-step undershoot give the new figures.
+     - ``doc/datasheet.rst``, ``doc/design_notes.rst``.
+   * - W4
+     - low
+     - With only the divider's current the gate sits 0.35 to 0.37 V below VIN at fast,
+       against 0.39 to 0.41 V at 960 um, which is the headroom that pulls GATE up at no
+       load.
+     - None needed. M4 keeps 0.170 V of VDS - VDSAT at fast with no load (0.205 V before),
+       and the no-load phase margin is 48.7 deg.
+     - Rows ``mirror_headroom`` and ``pm_noload``; ``make crossings`` holds the ff 85 C
+       crossings with res wcs.
+   * - W5
+     - low
+     - The power-down leakage doubles, 14.5 nA to 29.0 nA at ff 85 C in the device alone.
+     - None needed, against 1 uA.
+     - Row ``pd_current``, 31.7 nA at fast.
+   * - W6
+     - low
+     - In dropout the gate capacitance doubles to about 4.4 pF, so the gate's slew back from
+       0.6 V at 5.8 uA takes 8.8 us instead of 7.6 us, by hand.
+     - None needed.
+     - Row ``recovery``, 35.1 us at slow from 2.3 V against 50 us.
+
+The reviewer also found the second pole at fast, 80 uA and 370 pF unchanged (577 kHz before,
+610 kHz after, by hand from simulated device figures), the reduced regulator's phase margin
+at 57 to 74 deg at fast, no change in the supply rejection at 1 kHz and 100 kHz or in a
+3.0 to 3.3 V line step, and the reverse step's overshoot down from 326 to 262 mV at slow.

@@ -160,7 +160,7 @@ def _wires() -> list[str]:
 
 def _settle(vdd: float) -> list[str]:
     # Operating point from a 1 ms transient from rest, as the regulator benches take it.
-    return [f".ic v(vin)={vdd}", ".control", "optran 0 0 0 500n 1m 0"]
+    return [f".ic v(vin)={vdd}", ".control", "optran 0 0 0 100n 1m 0"]
 
 
 def blocks_deck(header, netlist, cells, vdd) -> str:

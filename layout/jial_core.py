@@ -554,17 +554,14 @@ via(mpm.strip(1), MIR_Y, 3, 4)
 horizontal(4, m8.strip(0), mpm.strip(1), MIR_Y)
 
 # WIND-UP CLAMP MCL
-# Source and NWell on X, gate on OUT, drain to the tap row above.
-# The NWell stops 0.62 um short of the tap row (NW.f1), which sets the device's height.
-rect(NWELL, 115.3, 69.5, 127.0, 73.38)
-clamp = Mos("p", 20, 0.5, 8, 119.0, 70.2)
+# Diode from X to OUT. Drains and the gate on X, sources drop to the OUT line on Metal2 below.
+clamp = Mos("n", 20, 0.6, 8, 119.0, 70.2)
 clamp_bar = gates([(clamp, range(8))])
-rect(METAL[1], 121.81, clamp_bar - 0.13, 122.19, 69.94)
-via(122.0, 69.75, 1, 2)
-clamp.up(range(1, 8, 2), 74.4)
+clamp.down([0], clamp_bar)
 clamp.join(range(0, 9, 2), 71.5)
-ntap(116.0, 70.2, 2.5, False)
-via(116.5, 71.5, 1, 2)
+for strip in range(1, 8, 2):
+    via(clamp.strip(strip), 70.0, 1, 2)
+clamp.down(range(1, 8, 2), 70.0)
 horizontal(2, X_X, clamp.strip(0), 71.5)
 via(X_X, 71.5, 2, 3)
 
