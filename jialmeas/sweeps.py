@@ -178,7 +178,9 @@ def main(argv: list[str] | None = None) -> int:
             return {}, failed[name]
         return guarded(function, WORK / f"{name}.txt")
 
-    notes = [f"made by make sweeps (python3 -m jialmeas.sweeps) at {run_name()}",
+    # named before the first write, which would make the tree read as dirty
+    made_at = run_name()
+    notes = [f"made by make sweeps (python3 -m jialmeas.sweeps) at {made_at}",
              f"Verilog-A model with the parameters that the model bench fitted at {record.get('corner', '?')} "
              f"on the extracted core (signoff sim signoff/jial.toml model --corner tt)",
              f"VIN {vdd:g} V, {record.get('temp', '?')} C, load steps from {STEP_FROM}A with 1 us edges, "
@@ -198,7 +200,7 @@ def main(argv: list[str] | None = None) -> int:
               psrr_rows)
     made += ["doc/model_loadstep.csv", "doc/model_psrr.csv"]
 
-    title = f"Verilog-A model, parameters fitted at {record.get('corner', '?')}, make sweeps at {run_name()}"
+    title = f"Verilog-A model, parameters fitted at {record.get('corner', '?')}, make sweeps at {made_at}"
     plot(step_rows, ["undershoot_mv", "overshoot_mv"], ["undershoot", "overshoot"], "output step (mV)",
          title, DOC / "model_loadstep.png")
     plot(psrr_rows, ["psrr_1k_db", "psrr_100k_db"], ["1 kHz", "100 kHz"], "PSRR (dB)", title,
