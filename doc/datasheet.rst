@@ -31,7 +31,7 @@ Block diagram
                                    │                           │
                            ┌───────┴────────┐            ┌─────┴─────┐
       VREF ───────┬───────►│ OTA            │  GATE      │ pass      │
-                  │   FB ─►│  MIR ◄─ inject ├───────────►│ 960/0.5   ├──┬──────────┬─── VOUT
+                  │   FB ─►│  MIR ◄─ inject ├───────────►│ 1920/0.5  ├──┬──────────┬─── VOUT
                   │        └───────▲────────┘     ┌──Cc──┤ PMOS      │  │          │
                   │                │              │      └───────────┘  │          │
                   │        ┌───────┴────────┐     └─────────────────────┤     300 pF cap_cmim
@@ -47,13 +47,14 @@ Block diagram
 The blocks are these:
 
 - jial_ota: NMOS pair at the reference with a PMOS mirror (M3, M4) and a 10 uA tail. Its
-  output is GATE.
+  output is GATE, which a PMOS pulls to VIN in power-down, as another pulls MIR.
 - jial_opamp: a two-stage Miller OpAmp with a PMOS input pair and C_M of 9.8 pF on its own
-  output node, followed by a degenerated NMOS injector whose drains go to MIR and GATE.
+  output node, followed by a degenerated NMOS injector whose drains go to MIR and GATE. An
+  NMOS diode across C_M limits the OpAmp's wind-up.
 - jial_bias: a self-biased beta multiplier in weak inversion with an rhigh resistor, its
-  start-up, and the mirrors to the tails.
-- jial_pass: the sg13_hv PMOS pass device (960 um by 0.5 um) and Cc (29.4 pF, four cap_cmim
-  units from GATE to VOUT).
+  start-up, the mirrors to the tails, and the power-down switches with their inverter.
+- jial_pass: the sg13_hv PMOS pass device (1920 um by 0.5 um), Cc (29.4 pF, four cap_cmim
+  units from GATE to VOUT) and the 4/1 NMOS that discharges VOUT in power-down.
 - jial_divider: 52 rhigh units of 14 um by 24 um, 27 over 25, interdigitated.
 - jial_cout: the 300 pF cap_cmim output capacitor.
 
@@ -146,11 +147,11 @@ signoff/jial.toml`` (R1 in the tables), with the extracted core.
    Loop gain from the Tian probe at 400 pF (300 pF inside plus 100 pF of column load), at 50 uA
    and 5 mA and every corner.
 
-The crossover is 115 to 117 kHz at tt from 50 uA to 5 mA, 80 to 82 kHz at slow and 164 to
-172 kHz at fast (R1, ``loop.ugf_hz`` of the same runs). The phase margin is at least 64.2 deg
-over 300 to 400 pF and at least 48.3 deg with the divider as the only load. Below the
-crossover the phase comes within 2.8 deg of -180 deg without crossing it (tt, 500 uA, 100 pF),
-which is where the OpAmp's gain stacks on the OTA's.
+The crossover is 114 to 117 kHz at tt from 50 uA to 5 mA, 81 to 82 kHz at slow and 164 to
+171 kHz at fast (R1, ``loop.ugf_hz`` of the same runs). The phase margin is at least 65.1 deg
+over 300 to 400 pF and at least 48.7 deg with the divider as the only load. Below the
+crossover the phase comes within 2.6 deg of -180 deg without crossing it (slow, 500 uA,
+100 pF), which is where the OpAmp's gain stacks on the OTA's.
 
 .. figure:: startup.png
 
@@ -160,8 +161,27 @@ which is where the OpAmp's gain stacks on the OTA's.
 
    Supply rejection at 5 mA and 400 pF.
 
-The supply rejection is 58.0 dB at 1 kHz at slow and falls to a few dB near the crossover.
+The supply rejection is 58.1 dB at 1 kHz at slow and falls to a few dB near the crossover.
 The start-up curve shows the consequence, which the limits of the design below describe.
+
+.. figure:: wakeup.png
+
+   Output after PD falls, having been high for 50 us on a regulating output, 400 pF.
+
+.. figure:: model_loadstep.png
+
+   Undershoot and overshoot of the Verilog-A model, fitted at tt, for load steps from 50 uA
+   with 1 us edges (``make sweeps``).
+
+.. figure:: jial_core.png
+
+   Layout of jial_core, drawn from the GDS that ``layout/jial_core.py`` writes.
+
+The drawn core measures 152.6 um by 154.7 um (23,609 um2, from ``signoff run
+signoff/jial_core.toml``, R2), and R2 passes its DRC, LVS and extraction. The OTA's NMOS pair
+and the OpAmp's PMOS pair are common-centroid with dummies at the row ends, and the beta
+multiplier's fingers interleave. The pass device, Cc, the divider and the output capacitor
+are not drawn.
 
 Output accuracy
 ---------------
@@ -207,31 +227,30 @@ these parts directly. Each sample prints the offset V(FB) - VREF and the output 
      - mean
      - sigma
    * - offset of the compound amplifier
-     - 0.20 mV
-     - 0.72 mV
+     - 0.16 mV
+     - 0.75 mV
    * - its share of the output, 2.08 times the offset
-     - 0.41 mV
-     - 1.50 mV
+     - 0.32 mV
+     - 1.57 mV
    * - the rest of the output error, chiefly the divider's ratio
-     - -0.16 mV
-     - 1.08 mV
+     - 0.02 mV
+     - 0.93 mV
    * - output error VOUT - 2.496 V
-     - 0.26 mV
-     - 1.91 mV
+     - 0.34 mV
+     - 1.86 mV
 
-The amplifier's offset sigma is 0.72 mV against the specification's 2 mV, well inside its own
+The amplifier's offset sigma is 0.75 mV against the specification's 2 mV, well inside its own
 budget of 1.2 mV, and the divider's part lands where we budgeted it. The output's mean plus
-and minus three sigma is -5.47 to +5.98 mV, inside the own row of plus and minus 7.5 mV
-(0.3%). Without mismatch VOUT reads 2.496 V at every corner and load (R1), and at all 22
-crossing points of ``make crossings`` (``doc/crossings.csv``). The load and line regulation
-are at most 7.4e-6 % and 8.9e-5 %/V (both fast), so neither adds to the spread.
+and minus three sigma is -5.22 to +5.90 mV, inside the own row of plus and minus 7.5 mV
+(0.3%). Without mismatch VOUT reads 2.496 V at every corner and load (R1), and at every
+crossing point of ``make crossings`` (``doc/crossings.csv``). The load and line regulation
+are at most 6.3e-6 % and 8.8e-5 %/V (both fast), so neither adds to the spread.
 
 Output noise
 ------------
 
 The output noise is simulated by ngspice's .noise on the regulator at its operating point,
-with the extracted core (``benches/noise.sp``, ``signoff sim signoff/jial.toml noise`` at tt,
-slow and fast, R3 in the tables). The reference is a 1.2 V source behind a noiseless 1 kOhm,
+with the extracted core (``benches/noise.sp``, the noise bench of R1 at tt, slow and fast). The reference is a 1.2 V source behind a noiseless 1 kOhm,
 so the reference's own noise is not included. Below the crossover it reaches the output times
 2.08 and adds in quadrature to the figures below.
 
@@ -247,8 +266,8 @@ so the reference's own noise is not included. Below the crossover it reaches the
    * - tt
      - 50 uA
      - 217.8
-     - 176.4
-     - 48.2
+     - 176.5
+     - 48.1
    * - tt
      - 5 mA
      - 217.8
@@ -256,33 +275,34 @@ so the reference's own noise is not included. Below the crossover it reaches the
      - 46.8
    * - slow
      - 50 uA
-     - 206.4
+     - 206.5
      - 189.3
-     - 46.0
+     - 45.8
    * - slow
      - 5 mA
      - 206.5
-     - 189.7
+     - 189.5
      - 44.5
    * - fast
      - 50 uA
      - 239.8
      - 161.9
-     - 50.3
+     - 50.2
    * - fast
      - 5 mA
      - 239.9
-     - 162.1
-     - 49.2
+     - 162.0
+     - 49.1
 
 Each entry is the larger of the runs with 0 and 100 pF of column load, which differ by at most
-0.38 uV in the integral and 0.07 nV/sqrt(Hz) in the densities. The load hardly matters,
+0.35 uV in the integral and 0.06 nV/sqrt(Hz) in the densities. The load hardly matters,
 because the loop holds the pass device's own noise down and the error amplifier's noise reaches
 the output times 2.08 at any load. The datasheet maxima are 300 nV/sqrt(Hz) at 1 kHz,
 250 nV/sqrt(Hz) at 10 kHz and 65 uV rms, about a quarter above the worst corner.
 
 A run of the same deck on the schematic at tt and 50 uA, with ngspice's totals for each
-device, splits the 47.8 uV as follows (powers add):
+device, splits the 47.8 uV as follows (powers add). It was made with the 960 um pass device
+and the PMOS wind-up clamp of an earlier build, whose integral was within 0.1 uV of today's:
 
 - the OTA, 36.4 uV (58% of the power), the largest part because above the compound zero at
   14 kHz, which is most of the band, the OTA acts alone
@@ -298,19 +318,128 @@ At tt the spectrum falls as 1/f from 2.1 uV/sqrt(Hz) at 10 Hz to about 3 kHz, st
 The divider's part only counts if the kit's rhigh makes thermal noise in .noise. The noise
 bench therefore also feeds one divider unit from a noiseless current source and prints its
 output noise times its input-referred noise over 4kT at 100 kHz. This ratio is 1.000 at every
-corner (own row ``rhigh_noise``, R3), and ``tests/test_measure.py`` runs the same check on its
+corner (own row ``rhigh_noise``, R1), and ``tests/test_measure.py`` runs the same check on its
 own deck with the kit's models at tt. Such a unit measures 2356 Ohm and 6.25 nV/sqrt(Hz),
 exactly sqrt(4kTR) at 27 C.
 
 Power-down
 ----------
 
-PD is active high at VIN level and turns the regulator off. Its switches see the full rail at
-their gates, so they keep L of at least 0.5 um (PMOS) and 0.6 um (NMOS), as the process
-specification allows for 3.3 V of VGS. During power-down the OpAmp's first-stage node is
-parked near its operating voltage, so that wake-up does not repeat the OpAmp's recovery from
-saturation that start-up goes through. The wake-up time and the other figures of PD appear in
-the tables once their rows are measured.
+PD is active high at VIN level. While it is high the bias is off, GATE and MIR are pulled to
+VIN, and a 4/1 NMOS in jial_pass discharges VOUT. An inverter in jial_bias makes PDN for the
+switches that need it. Every switch sees the full rail at its gate, so it keeps L of at least
+0.5 um (PMOS) or 0.6 um (NMOS), as the process specification allows for 3.3 V of VGS.
+
+When PD falls, the beta multiplier restarts through its own start-up, the OTA pulls GATE down
+from VIN, and VOUT climbs while the OTA's tail slews Cc. FB stays far below VREF during the
+climb, so the OpAmp saturates. Its wind-up clamp MCL keeps the first stage from running to
+its rail, which lets the OpAmp come back within the row once VOUT arrives. The figures below
+are from R1 with the extracted core, and each range covers 50 uA and 5 mA with 0 and 100 pF.
+The switches are in the same run's mismatch samples, whose output spread (-5.22 to +5.90 mV)
+stays inside its row, so they do not move the output's accuracy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 14 14 14 22
+
+   * - figure
+     - tt
+     - slow
+     - fast
+     - limit
+   * - supply current with PD high, no load (nA)
+     - 0.46
+     - 0.02
+     - 31.7
+     - at most 1000
+   * - output while PD is high (mV)
+     - 0.0003
+     - 0.00004
+     - 0.026
+     - at most 25
+   * - entry into 5% after PD falls (us)
+     - 9.7 to 10.6
+     - 16.1 to 17.6
+     - 6.0 to 6.6
+     -
+   * - wake-up into 1% after 50 us of PD (us)
+     - 26.1 to 27.3
+     - 44.4 to 46.5
+     - 14.7 to 15.6
+     - at most 50
+   * - wake-up after PD pulses of 2 us and 20 us (us)
+     - 26.0 to 27.3
+     - 44.1 to 46.5
+     - 14.7 to 15.6
+     - at most 50
+   * - peak above 2.496 V after PD falls (mV)
+     - 69.3 to 75.0
+     - 58.5 to 61.8
+     - 55.2 to 67.4
+     - at most 125 (own stretch row)
+
+The supply current with PD high is almost all the pass device's leakage at 85 C (29.0 nA for
+the device alone at ff 85 C in the design review's run). Wake-up is slowest at slow with
+5 mA. VOUT is within 5% after 17.6 us, and the rest is the OpAmp's recovery and the compound
+zero's settling. PD pulses of 2 us and 20 us give the same wake-up as 50 us within 0.4 us.
+
+Behavioural model
+-----------------
+
+``model/jial_ldo.va`` is a Verilog-A model of the whole regulator, compiled by OpenVAF
+(``make model``). Its ports are those of jial_ldo (VIN, VSS, VREF, VOUT, PD), with the
+divider's top as an optional sixth port for a loop probe. It holds the OTA's
+transconductance bounded by its tail current, its output resistance and the capacitance at
+GATE, the OpAmp path as an integrator that leaks at fz / (1 + ratio) with its injector
+bounded, an EKV-style pass device, Cc, the output capacitor and the divider. With PD high
+the model turns its amplifiers off and pulls GATE to VIN and VOUT to VSS through 10 kOhm
+each. The bias restart after PD falls is not modelled.
+
+The model bench (``signoff sim signoff/jial.toml model``) fits every parameter at each
+corner from block runs on the extracted core and from jial_pass itself, then runs the Tian
+probe on the model and on the transistors at 50 uA and 5 mA with 0 and 100 pF. From R1:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - figure
+     - tt
+     - slow
+     - fast
+   * - model crossover (kHz)
+     - 114.5 to 116.5
+     - 79.7 to 81.2
+     - 164.5 to 171.1
+   * - transistors' crossover (kHz)
+     - 114.2 to 116.8
+     - 80.7 to 81.0
+     - 164.0 to 171.3
+   * - largest crossover error (%), at most 20
+     - 0.24
+     - 1.58
+     - 0.34
+   * - undershoot, 50 uA to 5 mA in 1 us (mV), at most 300 (stretch)
+     - 239.9
+     - 257.4
+     - 219.3
+   * - OTA tail, fitted (uA)
+     - 9.6
+     - 5.8
+     - 18.3
+   * - compound zero fz, fitted (kHz)
+     - 14.4
+     - 9.9
+     - 23.2
+
+``make sweeps`` runs the model fitted at tt from 100 uA to 5 mA and at 300 and 400 pF, for
+the load steps in the curve above and for the supply rejection (``doc/model_loadstep.csv``,
+``doc/model_psrr.csv``). It also runs the same 5 mA step and the same PSRR on the extracted
+regulator (``doc/model_check.csv``). There the model's undershoot is 238.7 mV against
+241.1 mV, its overshoot 270.7 mV against 276.5 mV, its settling into 1% 9.81 us against
+9.80 us, and its PSRR 64.1 dB against 64.3 dB at 1 kHz and 3.02 dB against 2.99 dB at
+100 kHz. The undershoot grows with the step because the pass device needs more gate drive,
+which Cc takes from the output's dip while the OTA's tail slews GATE.
 
 Limits of the design
 --------------------
@@ -354,12 +483,15 @@ Small pass device and its gate capacitance
 
 The published pass device is 123,000 um by 1.8 um with about 0.6 nF of gate capacitance
 (section II). Its gate pole, at the OTA's output resistance times that capacitance, is the
-OTA's dominant pole f_p2 (section IV). Jial needs at most 5 mA, so its pass device is 960 um by
-0.5 um, sized for at least 0.15 V of VDS - VDSAT at slow, 3.0 V and 5 mA (0.22 V measured,
-R1) and for the dropout (47.7 mV at slow against 300 mV, R1). Its gate capacitance is 0.93 pF
-at 50 uA and 1.47 pF at 5 mA (operating point at tt on the schematic), about 400 times less
-than the published one. With a 2 MOhm OTA output the gate pole would sit near 50 kHz and move
-with the device's bias, so the gate capacitance can no longer serve as the compensation.
+OTA's dominant pole f_p2 (section IV). Jial needs at most 5 mA, so its pass device is 1920 um
+by 0.5 um. That is twice the width that the headroom needs (at least 0.15 V of VDS - VDSAT at
+slow, 3.0 V and 5 mA, 0.29 V measured, R1), because the 5 mA load step then needs less extra
+gate drive. With 960 um the model's undershoot was 326.5 mV at slow against the 300 mV
+stretch row, and it is 257.4 mV now (R1). The dropout is 23.8 mV at slow against 300 mV (R1).
+The gate capacitance is 2.3 pF at 70 uA and 3.5 pF at 5 mA (the device alone at tt, VSD
+0.8 V), about 200 times less than the published one. With a 2 MOhm OTA output the gate pole
+would sit at 23 to 35 kHz and move with the device's bias, so the gate capacitance can no longer
+serve as the compensation.
 
 No external capacitor and no ESR zero
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -375,18 +507,18 @@ far above the gate pole. With the gate pole dominant the crossover would have to
 the output pole, 5.5 kHz at 50 uA and 400 pF with a current-sink load, which needs about 65 nF
 at the gate for the OTA's 45 uS. Neither closes, which is why Cc is used.
 
-Output pole that moves about thirty-fold over load
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Output pole that moves with load
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The published design serves loads from microamperes to 1.38 A behind 10 uF. Jial's load spans
-two decades, and the divider's 20 uA is the only minimum load. From 50 uA to 5 mA the pass
-device's transconductance grows from 1.44 mS to 23.8 mS and its output conductance from 5.6
-uS to 256 uS (tt, schematic operating point). Uncompensated, the output pole at 300 pF moves
-from about 7 kHz to 140 kHz with a current-sink load (twenty-fold), and about seventy-fold
-with a resistive one. With Cc in place the pole that remains at the output is gm_pass * Cc /
-(2 pi Cout (Cc + Cgate)), by hand 0.55 to 0.74 MHz at 50 uA (400 and 300 pF) and near 12 MHz
-at 5 mA. The phase margin follows it, from 64.2 deg at fast with 50 uA and 100 pF to 81.3 deg
-at 5 mA (R1).
+two decades, and the divider's 20 uA is the only minimum load. From 50 uA to 5 mA (70 uA to
+5.03 mA in the device) the pass device's transconductance grows from 1.59 mS to 32.7 mS and
+its output conductance from 6.1 uS to 224 uS (the device alone at tt). Uncompensated, the
+output pole at 300 pF moves from about 7.6 kHz to 123 kHz with a current-sink load
+(sixteen-fold), and from 18 kHz to 1.2 MHz with a resistive one. With Cc in place the pole
+that remains at the output is gm_pass * Cc / (2 pi Cout (Cc + Cgate)), by hand 0.59 to
+0.78 MHz at 50 uA (400 and 300 pF) and 12 to 16 MHz at 5 mA. The phase margin follows it,
+from 65.1 deg at fast with 50 uA and 100 pF to 81.4 deg at 5 mA (R1).
 
 Miller capacitor Cc from the pass gate to the output
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -396,7 +528,7 @@ the capacitor must be large, it gives supply spikes a path to the output, and it
 first stage's pole low (section II). Jial uses it anyway, with 29.4 pF of cap_cmim in the pass
 cell, because the pass device is small enough that Cc dominates its gate. The loop's crossover
 becomes f_u = beta * gm_ota / (2 pi Cc) with beta = 1/2.08. It is set by the OTA and does not
-move with load (115 to 117 kHz at tt from 50 uA to 5 mA, R1), so the OTA keeps control of the
+move with load (114 to 117 kHz at tt from 50 uA to 5 mA, R1), so the OTA keeps control of the
 unity-gain frequency as in the published design. The paper's second objection holds here: the
 supply rejection above the crossover and the overshoot in the limits of the design above are
 its price.
@@ -435,14 +567,21 @@ mismatch against 7 mV um for hv NMOS), loaded by a long, low-gm/ID NMOS mirror o
 10 um devices in series. The degeneration moved into the injector, where no DC current flows
 through the resistor at balance.
 
-No clamp on the OpAmp
-~~~~~~~~~~~~~~~~~~~~~
+Wind-up clamp on the OpAmp
+~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The published amplifier's behaviour in saturation is not described. In Jial the OpAmp
-saturates during start-up and dropout, and the bound of the injector is what keeps that from
-holding the loop. A diode clamp across C_M and an NMOS clamp at the OpAmp's output were both
-tried. Neither shortened start-up settling at slow, and the diode clamp slowed recovery from
-2.3 V from 24.1 us to 28.9 us, so the design has no clamp.
+saturates during start-up, dropout and wake-up, and the bound of the injector keeps that from
+holding the loop. Without a clamp the first wake-up took 51 to 54 us at tt (schematic),
+because the OpAmp's first-stage node X ran up to 2.06 V while its output sat near VSS, and
+came back through C_M on a fraction of a microampere. MCL, an NMOS diode of 20 um by 0.6 um
+from X to the OpAmp's output, now caps that swing. In regulation its source sits at 1.2 V,
+so the body effect lifts its threshold to about 0.8 V against the 0.11 V across it, and it
+leaks femtoamperes. When the output falls towards VSS its threshold drops to about 0.5 V and
+it conducts. A first clamp, a PMOS from X to VSS with its gate on the output, leaked about
+1 nA at fast and cost nearly three decades of the DC loop gain there. Earlier, for start-up, a small
+diode clamp across C_M (two NMOS of 1 um by 1 um) and an NMOS clamp at the OpAmp's output
+did not shorten settling at slow. The design notes give each of these runs.
 
 Self-biased reference with start-up
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

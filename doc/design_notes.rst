@@ -354,26 +354,29 @@ extracted core and fits every parameter from them:
 The bench then runs the Tian probe on the transistors and on the model at 50 uA and 5 mA
 with 0 and 100 pF of column load, and a 50 uA to 5 mA step with a 1 us edge on the model.
 The model takes the divider's top as an optional sixth port so that the probe can sit where
-the transistor bench puts it. From ``signoff sim signoff/jial.toml model`` at each corner:
+the transistor bench puts it. From the model bench of the whole ``signoff run
+signoff/jial.toml`` with the 1920 um pass device and the NMOS wind-up clamp:
 
 ======  ===========  ===============  ===============  ==============
 corner  ugf error %  model ugf kHz    transistor kHz   undershoot mV
 ======  ===========  ===============  ===============  ==============
-tt      0.27         114.7 to 116.7   114.5 to 117.1   300.0
-slow    1.00         79.3 to 81.3     80.1 to 81.3     326.5
-fast    0.27         164.8 to 171.6   164.4 to 171.7   265.0
+tt      0.24         114.5 to 116.5   114.2 to 116.8   239.9
+slow    1.58         79.7 to 81.2     80.7 to 81.0     257.4
+fast    0.34         164.5 to 171.1   164.0 to 171.3   219.3
 ======  ===========  ===============  ===============  ==============
 
 The bench takes about 30 s a corner with three ngspice runs at a time. With XCC4 left out of
-jial_pass (``tests/faults/cc_unit.patch``) the model's crossover at tt reads 149.5 to
-155.0 kHz, outside the 70 to 130 kHz of ``model_ugf_tt``.
+jial_pass (``tests/faults/cc_unit.patch``) the crossover at tt reads 149.2 to
+154.3 kHz in the whole sign-off run, outside the 70 to 130 kHz of ``model_ugf_tt``.
 
 ``make sweeps`` runs the load-step and supply-rejection sweeps on the model fitted at tt and
 writes ``doc/model_loadstep.csv``, ``doc/model_psrr.csv`` and their pictures. The same step
 and the same PSRR run on the extracted regulator are compared in ``doc/model_check.csv``. At
-commit 4ae2812 the model's undershoot was 298.3 mV against 300.5 mV, its overshoot 330.1 mV
-against 336.9 mV, its settling into 1% 12.6 us against 12.1 us, and its PSRR 63.9 dB against
-64.3 dB at 1 kHz and 3.04 dB against 2.99 dB at 100 kHz.
+commit 4ae2812, with the 960 um pass device, the model's undershoot was 298.3 mV against
+300.5 mV, its overshoot 330.1 mV against 336.9 mV, its settling into 1% 12.6 us against
+12.1 us, and its PSRR 63.9 dB against 64.3 dB at 1 kHz and 3.04 dB against 2.99 dB at
+100 kHz. With 1920 um (commit 65b9091) the undershoot is 238.7 mV against 241.1 mV, the
+overshoot 270.7 mV against 276.5 mV and the settling 9.81 us against 9.80 us.
 
 These problems were met on the way:
 
@@ -399,10 +402,9 @@ These problems were met on the way:
   30 mV overshoot. The path is now an integrator with a clamp at twice the injector's linear
   range, and its step follows the extracted regulator within 7 mV.
 
-The model does not include the bias restart time after PD falls. The undershoot row is a
-stretch row and stays in ``signoff/pending``. The extracted regulator gives 300.5 mV for the
-same step, so the model is not the cause: Cc couples the output's dip to GATE and the OTA's
-10 uA slews 29 pF at about 0.3 V/us.
+The model does not include the bias restart time after PD falls. The undershoot stretch row
+read 326.5 mV at slow with the 960 um pass device, and the note on the load-step undershoot
+below gives how it came inside.
 
 Load-step undershoot
 --------------------

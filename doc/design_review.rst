@@ -368,7 +368,7 @@ slow for 960 and 1920 um. No high fault was found.
      - In dropout the gate capacitance doubles to about 4.4 pF, so the gate's slew back from
        0.6 V at 5.8 uA takes 8.8 us instead of 7.6 us, by hand.
      - None needed.
-     - Row ``recovery``, 35.1 us at slow from 2.3 V against 50 us.
+     - Row ``recovery``, 36.0 us at slow from 2.3 V against 50 us.
 
 The reviewer also found the second pole at fast, 80 uA and 370 pF unchanged (577 kHz before,
 610 kHz after, by hand from simulated device figures), the reduced regulator's phase margin

@@ -17,7 +17,7 @@ from the pass gate to the output splits the poles, so the crossover does not mov
                               │                           │
                       ┌───────┴────────┐            ┌─────┴─────┐
   VREF ──────┬───────►│ OTA            │  GATE      │ pass      │
-             │   FB ─►│  MIR ◄─ inject ├───────────►│ 960/0.5   ├──┬──────────┬─── VOUT
+             │   FB ─►│  MIR ◄─ inject ├───────────►│ 1920/0.5  ├──┬──────────┬─── VOUT
              │        └───────▲────────┘     ┌──Cc──┤ PMOS      │  │          │
              │                │              │      └───────────┘  │          │
              │        ┌───────┴────────┐     └─────────────────────┤     300 pF cap_cmim
@@ -26,7 +26,7 @@ from the pass gate to the output splits the poles, so the crossover does not mov
                       └───────▲────────┘                       rhigh
                               │ NB, PB                             ├──── FB
                       ┌───────┴────────┐                       25 units
-                      │ beta-multiplier│                           │
+    PD ──────────────►│ beta-multiplier│                           │
                       │ bias, start-up │                          VSS
                       └────────────────┘
 ```
@@ -47,32 +47,33 @@ given.
 |---|---|---|---|---|
 | output voltage, tt | 2.4960 | V | 2.4898 to 2.5022 | tt, 50 uA and 5 mA |
 | output voltage, every corner | 2.4960 | V | 2.4835 to 2.5085 | all |
-| offset of the compound amplifier, sigma of 40 samples | 0.72 | mV | at most 2 | tt |
-| output accuracy, mean plus and minus 3 sigma of VOUT less 2.496 V, 40 samples (own row) | -5.47 to +5.98 | mV | -7.5 to +7.5 | tt |
-| phase margin, 300 to 400 pF | 64.2 | deg | at least 45 | fast, 50 uA, 100 pF |
-| gain margin | 26.7 | dB | at least 10 | fast, 50 uA |
-| load regulation, 50 uA to 5 mA | 7.4e-6 | % | at most 0.1 | fast |
-| line regulation, 3.0 to 3.3 V | 8.9e-5 | %/V | at most 0.1 | fast, 5 mA |
-| dropout at 5 mA | 47.7 | mV | at most 300 | slow |
-| PSRR at 1 kHz, 5 mA | 58.0 | dB | at least 46 | slow |
-| PSRR at 100 kHz, 5 mA (stretch) | 1.5 | dB | at least 20, unmet | slow |
+| offset of the compound amplifier, sigma of 40 samples | 0.75 | mV | at most 2 | tt |
+| output accuracy, mean plus and minus 3 sigma of VOUT less 2.496 V, 40 samples (own row) | -5.22 to +5.90 | mV | -7.5 to +7.5 | tt |
+| phase margin, 300 to 400 pF | 65.1 | deg | at least 45 | fast, 50 uA, 100 pF |
+| gain margin | 27.1 | dB | at least 10 | fast, 50 uA |
+| load regulation, 50 uA to 5 mA | 6.3e-6 | % | at most 0.1 | fast |
+| line regulation, 3.0 to 3.3 V | 8.8e-5 | %/V | at most 0.1 | fast, 5 mA |
+| dropout at 5 mA | 23.8 | mV | at most 300 | slow |
+| PSRR at 1 kHz, 5 mA | 58.1 | dB | at least 46 | slow |
+| PSRR at 100 kHz, 5 mA (stretch) | 1.6 | dB | at least 20, unmet | slow |
 | quiescent current, no load | 50.8 | uA | at most 150 | tt |
 | bias current, lesser of two starts | 2.37 | uA | at least 1 | slow |
 | output 100 us after a 10 us ramp | 2.4962 | V | 2.4835 to 2.5085 | slow, 5 mA |
-| settling into 1% after the ramp starts | 33.3 | us | at most 50 | slow, 5 mA, 100 pF |
-| phase margin at no load (own row) | 48.3 | deg | at least 30 | fast, 100 pF |
-| least phase plus 180 deg below the crossover (own row) | 2.76 | deg | above 0 | tt, 500 uA, 100 pF |
-| OTA tail VDS - VDSAT (own row) | 0.155 | V | at least 0.1 | fast, 5 mA |
-| mirror device M4 VDS - VDSAT (own row) | 0.205 | V | at least 0.1 | fast, no load |
+| settling into 1% after the ramp starts | 29.9 | us | at most 50 | slow, 5 mA, 100 pF |
+| model crossover error against the transistors | 1.58 | % | at most 20 | slow |
+| model undershoot, 50 uA to 5 mA in 1 us (stretch) | 257.4 | mV | at most 300 | slow |
+| phase margin at no load (own row) | 48.7 | deg | at least 30 | fast, 100 pF |
+| least phase plus 180 deg below the crossover (own row) | 2.63 | deg | above 0 | slow, 500 uA, 100 pF |
+| OTA tail VDS - VDSAT (own row) | 0.156 | V | at least 0.1 | fast, 5 mA |
+| mirror device M4 VDS - VDSAT (own row) | 0.170 | V | at least 0.1 | fast, no load |
 | OpAmp tail VDS (own row) | 0.85 | V | at least 0.2 | slow |
-| pass device VDS - VDSAT at 5 mA (own row) | 0.22 | V | at least 0.15 | slow |
+| pass device VDS - VDSAT at 5 mA (own row) | 0.29 | V | at least 0.15 | slow |
 | compound Gm at 100 kHz (own row) | 35.1 | uS | at least 20 | slow |
 | compound zero (own rows, one a corner) | 14.1 / 9.8 / 22.1 | kHz | at most 16.7 / 11.7 / 28.3 | tt / slow / fast |
-| recovery after VIN steps to 3.0 V from 2.3 V and 2.6 V (own row) | 25.6 | us | at most 50 | slow, from 2.6 V |
-| peak after that step (own stretch row) | 450 | mV | at most 125, unmet | tt, from 2.3 V |
-| start-up overshoot, VREF present (own stretch row) | 432 | mV | at most 125, unmet | tt, 50 uA, 100 pF |
-| model crossover error against the transistors, from `signoff sim` of the model bench | 1.00 | % | at most 20 | slow |
-| model undershoot, 50 uA to 5 mA in 1 us, from `signoff sim` of the model bench (stretch) | 326.5 | mV | at most 300, unmet | slow |
+| recovery after VIN steps to 3.0 V from 2.3 V and 2.6 V (own row) | 36.0 | us | at most 50 | slow, from 2.3 V |
+| peak after that step (own stretch row) | 474 | mV | at most 125, unmet | tt, from 2.3 V |
+| start-up overshoot, VREF present (own stretch row) | 429 | mV | at most 125, unmet | tt, 50 uA, 100 pF |
+| output noise at 1 kHz, 10 kHz, and 10 Hz to 100 kHz (own rows) | 239.9 / 189.5 / 50.2 | nV/sqrt(Hz), uV | at most 300 / 250 / 65 | fast / slow / fast |
 
 The drawn core measures 152.6 um by 154.7 um (23,609 um2, from `signoff run
 signoff/jial_core.toml`, which passes its DRC, LVS and extraction and catches the planted
@@ -115,15 +116,27 @@ power-down and wake-up). From `signoff run signoff/jial.toml` with the extracted
 
 | figure | value | unit | limit | where |
 |---|---|---|---|---|
-| supply current with PD high, no load (own row) | 17.2 | nA | at most 1000 | fast |
-| VOUT while PD is high (own row) | 0.013 | mV | at most 25 | fast |
-| wake-up into 1% from PD's falling edge, PD high for 50 us (own row) | 44.1 | us | at most 50 | slow, 5 mA |
-| the same after PD pulses of 2 and 20 us (own row) | 44.1 | us | at most 50 | slow, 5 mA |
-| peak above 2.496 V after wake-up (own stretch row) | 68.2 | mV | at most 125 | tt, 50 uA |
+| supply current with PD high, no load (own row) | 31.7 | nA | at most 1000 | fast |
+| VOUT while PD is high (own row) | 0.026 | mV | at most 25 | fast |
+| wake-up into 1% from PD's falling edge, PD high for 50 us (own row) | 46.5 | us | at most 50 | slow, 5 mA |
+| the same after PD pulses of 2 and 20 us (own row) | 46.5 | us | at most 50 | slow, 5 mA |
+| peak above 2.496 V after wake-up (own stretch row) | 75.0 | mV | at most 125 | tt, 50 uA, 100 pF |
 
-With the switches and the clamp in, line regulation reads at most 0.0023 %/V (fast, 5 mA),
-against 8.9e-5 %/V before. The results table above is from the run before power-down was
-added, and is rerun with the model.
+![Wake-up](doc/wakeup.png)
+
+## Model
+
+`model/jial_ldo.va` models the regulator in Verilog-A with the ports of jial_ldo. The model
+bench fits its parameters at each corner from block runs on the extracted core and from
+jial_pass, and its crossover is within 1.58% of the transistors' at every corner. `make
+sweeps` runs its load-step and supply-rejection sweeps at tt and checks one point of each
+against the extracted regulator (`doc/model_check.csv`): the 5 mA step's undershoot reads
+238.7 mV on the model against 241.1 mV on the transistors.
+
+![Model load steps](doc/model_loadstep.png)
+
+The datasheet (`doc/datasheet.rst`) gives every row with its corners, the output accuracy
+budget, the noise, power-down and the model, and the changes from the published design.
 
 ## Use
 
@@ -142,7 +155,7 @@ Run the tests (builds the netlists, then runs pytest on the measurement code):
     make test
 
 `make signoff` runs both sign-off configurations, the drawn core (`signoff/jial_core.toml`)
-and the regulator (`signoff/jial.toml`), about two and a half minutes on 8 cores. `make
+and the regulator (`signoff/jial.toml`), about thirteen minutes on 8 cores. `make
 crossings` runs the short benches at the crossings (about 20 minutes), and `make pictures`
 redraws the layout picture and the plots from the last sign-off run (it needs matplotlib).
 `make sweeps` fits the Verilog-A model at tt and runs its load-step and supply-rejection
