@@ -444,20 +444,20 @@ which Cc takes from the output's dip while the OTA's tail slews GATE.
 Limits of the design
 --------------------
 
-The supply rejection above the crossover is low, 1.5 to 5.1 dB at 100 kHz and 5 mA against
-the 20 dB stretch row (R1, slow with 100 pF being the least), and 2.3 to 4.8 dB at the
+The supply rejection above the crossover is low, 1.6 to 5.1 dB at 100 kHz and 5 mA against
+the 20 dB stretch row (R1, slow with 100 pF being the least), and 2.4 to 4.9 dB at the
 crossings. Above the crossover Cc holds GATE to VOUT rather than to VIN, so the pass device
 sees the supply's ripple as gate drive and the loop has no gain left to fight it.
 
 The same hole lets a fast supply edge through to the output:
 
 - Start-up with VREF already present. During a 10 us ramp of VIN the output follows VIN once
-  it passes 2.496 V and peaks up to 432 mV high (tt, 50 uA, 100 pF, R1), and up to 473 mV at
+  it passes 2.496 V and peaks up to 429 mV high (tt, 50 uA, 100 pF, R1), and up to 470 mV at
   the crossings (ff, 3.3 V, 85 C, res wcs). The OTA's 10 uA slews the 29.4 pF of Cc at about
-  0.3 V/us, no faster than the ramp. The output is back within 1% after at most 33.3 us (slow,
+  0.3 V/us, no faster than the ramp. The output is back within 1% after at most 29.9 us (slow,
   5 mA, 100 pF), inside the 50 us row.
-- A VIN step from 2.3 V to 3.0 V in 1 us at 5 mA. The output peaks up to 450 mV high (tt, R1),
-  460 mV at the crossings, and is back within 1% after at most 25.6 us.
+- A VIN step from 2.3 V to 3.0 V in 1 us at 5 mA. The output peaks up to 474 mV high (tt, R1),
+  479 mV at the crossings, and is back within 1% after at most 36.0 us (slow, R1).
 
 Loads that cannot take 2.9 V for a few microseconds need a slower supply edge, or VREF to
 ramp with VIN, which kept the start-up peak at 130 mV in the first form of the start-up bench

@@ -304,11 +304,12 @@ in both forms. A case in ``tests/test_benches.py`` runs the bench on linear stan
 output conductance and capacitance, and holds the bench's figure to that Gm within 0.1%; the
 single-run ratio i/v(FB) misses it.
 
-With the transient start, ``make crossings`` gives a value at every crossing (706 figures in
-``doc/crossings.csv``, none missing). VOUT reads 2.496 V at all 22 points, PSRR at 1 kHz
-61.4 dB at the least, and the phase margin 64.3 deg. Only the rows already listed in
-``signoff/pending`` miss: PSRR at 100 kHz (2.3 to 4.8 dB), the start-up overshoot (up to
-473 mV, ff, 3.3 V, 85 C, res wcs) and the peak after the VIN step (up to 460 mV, ff, 3.0 V,
+With the transient start, ``make crossings`` gives a value at every crossing (704 figures in
+``doc/crossings.csv``, none missing, rerun with the 1920 um pass device and the NMOS clamp).
+VOUT reads 2.496 V at all 22 points, PSRR at 1 kHz 61.4 dB at the least, and the phase margin
+65.2 deg. Only the rows already listed in ``signoff/pending`` miss: PSRR at 100 kHz (2.4 to
+4.9 dB), the start-up overshoot (up to 470 mV, ff, 3.3 V, 85 C, res wcs) and the peak after
+the VIN step (up to 479 mV, ff, 3.0 V,
 -20 C). The compound-zero rows name the corner they bind at, so their entries at the
 crossings are not judged.
 

@@ -100,9 +100,9 @@ was tried, and `doc/design_review.rst` the review findings and their tests.
 
 `make crossings` runs the short benches on the extracted core at eleven process, supply,
 temperature and resistor crossings outside the signed-off corners and writes every figure to
-`doc/crossings.csv` (706 figures, none missing). Only the three rows above that stay unmet
-miss there too: PSRR at 100 kHz 2.3 to 4.8 dB, the start-up overshoot up to 473 mV and the
-step's peak up to 460 mV. The benches take their operating point from a 1 ms transient,
+`doc/crossings.csv` (704 figures, none missing). Only the three rows above that stay unmet
+miss there too: PSRR at 100 kHz 2.4 to 4.9 dB, the start-up overshoot up to 470 mV and the
+step's peak up to 479 mV. The benches take their operating point from a 1 ms transient,
 because Newton does not converge on the extracted core at VIN 3.0 V; the sign-off command
 notes this for each bench, and the design notes give the check against Newton's solution.
 
@@ -156,7 +156,7 @@ Run the tests (builds the netlists, then runs pytest on the measurement code):
 
 `make signoff` runs both sign-off configurations, the drawn core (`signoff/jial_core.toml`)
 and the regulator (`signoff/jial.toml`), about thirteen minutes on 8 cores. `make
-crossings` runs the short benches at the crossings (about 20 minutes), and `make pictures`
+crossings` runs the short benches at the crossings (about 40 minutes), and `make pictures`
 redraws the layout picture and the plots from the last sign-off run (it needs matplotlib).
 `make sweeps` fits the Verilog-A model at tt and runs its load-step and supply-rejection
 sweeps over load and output capacitance into `doc/model_*.csv` and `doc/model_*.png`, about a
