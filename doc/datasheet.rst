@@ -462,11 +462,11 @@ The same hole lets a fast supply edge through to the output:
 Loads that cannot take 2.9 V for a few microseconds need a slower supply edge, or VREF to
 ramp with VIN, which kept the start-up peak at 130 mV in the first form of the start-up bench
 (schematic).
+
 Both overshoot rows are own stretch rows and stand in the pending list with their best
 figures. We tried a dead-zone boost that pulls GATE up once FB is 20 to 40 mV above VREF. It
-lowered the tt peak by about 250 mV in scratch runs on the schematic, but it left about 200 mV
-and added a
-high-gain path, so it is not in this build. Three attempts at a load-following OTA bias
+lowered the tt peak by about 250 mV in scratch runs on the schematic, but it left about
+200 mV and added a high-gain path, so it is not in this build. Three attempts at a load-following OTA bias
 reached 20.4 dB at 100 kHz at tt and 19.8 dB at slow, and each broke another row. The design
 notes give these attempts in full.
 

@@ -195,7 +195,7 @@ run signoff/jial.toml`` on the extracted core unless the text says otherwise.
    * - D2
      - high
      - Below the crossover the loop's phase came within 2.8 deg of -180 deg (tt, 500 uA,
-       near 355 Hz, |T| of 82 dB). When the OpAmp saturates its gain falls, and the crossover
+       near 355 Hz, magnitude of T 82 dB). When the OpAmp saturates its gain falls, and the crossover
        could move into that band: the loop is close to conditional stability.
      - The least phase plus 180 deg below the crossover is printed as ``loop.pm_low_deg``
        and held above 0 at every corner, load and capacitance. It reads 2.76 to 6.18 deg
