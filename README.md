@@ -140,11 +140,10 @@ budget, the noise, power-down and the model, and the changes from the published 
 
 ## Use
 
-The project needs ngspice, xschem, KLayout with its Python module, Magic, netgen, the IHP
-SG13G2 kit under `PDK_ROOT`, Python 3 with NumPy and pytest, and the `signoff` command, which
-is the project's sign-off. Only a last line of
-`SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item
-is on the pending list.
+The project needs ngspice, xschem, KLayout with its Python module, Magic, netgen, OpenVAF,
+the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with NumPy and pytest, and the `signoff`
+command, which is the project's sign-off. Only a last line of `SIGNOFF PASS` from `signoff
+run` is signed off; `SIGNOFF OPEN` means that every failing item is on the pending list.
 
 Run the regulator at tt (builds the netlists from the schematics and the core's GDS first):
 
