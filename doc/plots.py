@@ -46,19 +46,25 @@ def loop_gain():
     finish(figure, gain, "Loop gain, 400 pF", "loop_gain.png", ncol=3)
 
 
-def startup():
+def output_transient(bench, start, xlabel, xlim, title, name):
+    """VOUT at 400 pF, 50 uA and 5 mA, every corner; start(t, second) gives the time origin."""
     figure, axis = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
         for load in ("50u", "5m"):
-            folder = RUNS / "startup" / f"{corner}_ccol_100p_iload_{load}"
-            t, (vout, _) = measure.read_real(folder / "startup.txt", 2)
-            axis.plot(t * 1e6, vout, label=f"{corner}, {load}A")
+            folder = RUNS / bench / f"{corner}_ccol_100p_iload_{load}"
+            t, (vout, second) = measure.read_real(folder / f"{bench}.txt", 2)
+            axis.plot((t - start(t, second)) * 1e6, vout, label=f"{corner}, {load}A")
     axis.axhspan(2.496 * 0.99, 2.496 * 1.01, color="0.85")
-    axis.set_xlabel("time (us)")
+    axis.set_xlabel(xlabel)
     axis.set_ylabel("VOUT (V)")
-    axis.set_xlim(0, 100)
+    axis.set_xlim(*xlim)
     axis.grid(True, alpha=0.3)
-    finish(figure, axis, "Start-up from a 10 us supply ramp with VREF present, 400 pF", "startup.png")
+    finish(figure, axis, title, name)
+
+
+def startup():
+    output_transient("startup", lambda t, _: 0.0, "time (us)", (0, 100),
+                     "Start-up from a 10 us supply ramp with VREF present, 400 pF", "startup.png")
 
 
 def supply_rejection():
@@ -74,19 +80,8 @@ def supply_rejection():
 
 
 def wakeup():
-    figure, axis = plt.subplots(figsize=SIZE)
-    for corner in CORNERS:
-        for load in ("50u", "5m"):
-            folder = RUNS / "wakeup" / f"{corner}_ccol_100p_iload_{load}"
-            t, (vout, pd) = measure.read_real(folder / "wakeup.txt", 2)
-            _, falls = measure.pd_edges(t, pd)
-            axis.plot((t - falls) * 1e6, vout, label=f"{corner}, {load}A")
-    axis.axhspan(2.496 * 0.99, 2.496 * 1.01, color="0.85")
-    axis.set_xlabel("time after PD falls (us)")
-    axis.set_ylabel("VOUT (V)")
-    axis.set_xlim(-5, 80)
-    axis.grid(True, alpha=0.3)
-    finish(figure, axis, "Wake-up after 50 us of power-down, 400 pF", "wakeup.png")
+    output_transient("wakeup", lambda t, pd: measure.pd_edges(t, pd)[1], "time after PD falls (us)",
+                     (-5, 80), "Wake-up after 50 us of power-down, 400 pF", "wakeup.png")
 
 
 if __name__ == "__main__":
