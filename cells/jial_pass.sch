@@ -6,7 +6,7 @@ S {}
 E {}
 T {Pass device and Miller capacitor} -300 -320 0 0 0.4 0.4 {}
 T {VDSAT at most 0.25 V at 5 mA,
-Cgg about 2.9 pF, wide so that the
+Cgg 2.3 to 3.5 pF, wide so that the
 5 mA step needs little more drive} 540 -120 0 0 0.2 0.2 {}
 T {discharges VOUT in power-down,
 L 1 um for 3.3 V of VGS} 780 60 0 0 0.2 0.2 {}
