@@ -128,10 +128,11 @@ power-down and wake-up). From `signoff run signoff/jial.toml` with the extracted
 
 `model/jial_ldo.va` models the regulator in Verilog-A with the ports of jial_ldo. The model
 bench fits its parameters at each corner from block runs on the extracted core and from
-jial_pass, and its crossover is within 1.58% of the transistors' at every corner. `make
-sweeps` runs its load-step and supply-rejection sweeps at tt and checks one point of each
-against the extracted regulator (`doc/model_check.csv`): the 5 mA step's undershoot reads
-238.7 mV on the model against 241.1 mV on the transistors.
+jial_pass. In the model bench of the whole `signoff run signoff/jial.toml` its crossover is
+within 1.58% of the transistors' at every corner. `make sweeps` runs its load-step and
+supply-rejection sweeps at tt and checks one point of each against the extracted regulator
+(`doc/model_check.csv`, commit 65b9091): the 5 mA step's undershoot reads 238.7 mV on the
+model against 241.1 mV on the transistors.
 
 ![Model load steps](doc/model_loadstep.png)
 
