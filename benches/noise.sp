@@ -22,7 +22,8 @@ irhigh 0 rhigh dc 0 ac 1
 xrhigh rhigh 0 0 rhigh w=14u l=24u m=1 b=0
 
 * Operating point from a 1 ms transient from rest in 100 ns steps, VIN held at its supply by
-* .ic, without Newton or stepping (design notes, operating points at VIN 3.0 V). KLU must stay off, as it breaks .noise.
+* .ic, without Newton or stepping (design notes, operating points at VIN 3.0 V). KLU must stay
+* off, as it breaks .noise.
 .ic v(vin)={vtop}
 .control
 optran 0 0 0 100n 1m 0

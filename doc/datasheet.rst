@@ -484,14 +484,15 @@ Small pass device and its gate capacitance
 The published pass device is 123,000 um by 1.8 um with about 0.6 nF of gate capacitance
 (section II). Its gate pole, at the OTA's output resistance times that capacitance, is the
 OTA's dominant pole f_p2 (section IV). Jial needs at most 5 mA, so its pass device is 1920 um
-by 0.5 um. That is twice the width that the headroom needs (at least 0.15 V of VDS - VDSAT at
-slow, 3.0 V and 5 mA, 0.29 V measured, R1), because the 5 mA load step then needs less extra
-gate drive. With 960 um the model's undershoot was 326.5 mV at slow against the 300 mV
-stretch row, and it is 257.4 mV now (R1). The dropout is 23.8 mV at slow against 300 mV (R1).
-The gate capacitance is 2.3 pF at 70 uA and 3.5 pF at 5 mA (the device alone at tt, VSD
-0.8 V), about 200 times less than the published one. With a 2 MOhm OTA output the gate pole
-would sit at 23 to 35 kHz and move with the device's bias, so the gate capacitance can no longer
-serve as the compensation.
+by 0.5 um. The first build's 960 um already met the headroom row (at least 0.15 V of VDS -
+VDSAT at slow, 3.0 V and 5 mA), and the width was doubled because the 5 mA load step then
+needs less extra gate drive. With 960 um the model's undershoot was 326.5 mV at slow against
+the 300 mV stretch row, and it is 257.4 mV now (R1). The headroom is 0.29 V and the dropout
+23.8 mV at slow against 300 mV (R1). The gate capacitance is 2.3 pF at 70 uA and 3.5 pF at
+5 mA (the device simulated alone at tt with VSD of 0.8 V in the review of the wider pass
+device), about 200 times less than the published one. With a 2 MOhm OTA output the gate pole
+would sit at 23 to 35 kHz and move with the device's bias, so the gate capacitance can no
+longer serve as the compensation.
 
 No external capacitor and no ESR zero
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -513,7 +514,8 @@ Output pole that moves with load
 The published design serves loads from microamperes to 1.38 A behind 10 uF. Jial's load spans
 two decades, and the divider's 20 uA is the only minimum load. From 50 uA to 5 mA (70 uA to
 5.03 mA in the device) the pass device's transconductance grows from 1.59 mS to 32.7 mS and
-its output conductance from 6.1 uS to 224 uS (the device alone at tt). Uncompensated, the
+its output conductance from 6.1 uS to 224 uS (the device simulated alone at tt in the same
+review). Uncompensated, the
 output pole at 300 pF moves from about 7.6 kHz to 123 kHz with a current-sink load
 (sixteen-fold), and from 18 kHz to 1.2 MHz with a resistive one. With Cc in place the pole
 that remains at the output is gm_pass * Cc / (2 pi Cout (Cc + Cgate)), by hand 0.59 to
