@@ -18,6 +18,7 @@ ccol vout 0 {ccol}
 xsmn1 xcore.xbias.nref sense_mn1
 xstail xcore.nb xcore.xerramp.xota.tail sense_tail
 xsm4 vin xcore.xerramp.mir gate sense_m4
+xsoptail vin xcore.pb xcore.xerramp.xopamp.tp sense_optail
 
 * Operating point from a 1 ms transient from rest in 100 ns steps, VIN held at its supply by
 * .ic, without Newton or stepping (design notes, operating points at VIN 3.0 V).
@@ -30,8 +31,8 @@ let tail = v(xcore.xerramp.xota.tail) - @n.xstail.xm.nsg13_hv_nmos[vdss]
 echo "ota_tail_headroom_v = $&tail"
 let mirror = v(vin) - v(gate) - @n.xsm4.xm.nsg13_hv_pmos[vdss]
 echo "mirror_headroom_v = $&mirror"
-let optail = v(vin) - v(xcore.xerramp.xopamp.tp)
-echo "opamp_tail_vds_v = $&optail"
+let optail = v(vin) - v(xcore.xerramp.xopamp.tp) - @n.xsoptail.xm.nsg13_hv_pmos[vdss]
+echo "opamp_tail_headroom_v = $&optail"
 let headroom = v(vin) - v(vout) - @n.xpass.xmp.nsg13_hv_pmos[vdss]
 echo "pass_headroom_v = $&headroom"
 let ibias = 1e6 * @n.xsmn1.xm.nsg13_hv_nmos[ids]

@@ -22,3 +22,11 @@ egate g 0 mir 0 1
 edrain d 0 gate 0 1
 xm d g s s sg13_hv_pmos w=32u l=2u ng=4
 .ends
+
+* OpAmp tail M5
+.subckt sense_optail vin pb tp
+esource s 0 vin 0 1
+egate g 0 pb 0 1
+edrain d 0 tp 0 1
+xm d g s s sg13_hv_pmos w=8u l=4u ng=2
+.ends

@@ -6,7 +6,7 @@ S {}
 E {}
 T {Miller OpAmp with a bounded injector into MIR} -300 -720 0 0 0.4 0.4 {}
 T {200 um2 for 0.32 mV sigma,
-gm/ID about 13} 60 -385 0 1 0.2 0.2 {}
+gm/ID 6.7 at tt, 4.6 to 9.1 over corners} 60 -385 0 1 0.2 0.2 {}
 T {matched to M1, FB on the
 output side for the loop sign} 470 -385 0 0 0.2 0.2 {}
 T {4 uA, two PB units} 370 -540 0 0 0.2 0.2 {}

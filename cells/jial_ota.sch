@@ -8,8 +8,8 @@ T {OTA, NMOS pair with PMOS mirror load and NMOS tail} -200 -500 0 0 0.4 0.4 {}
 T {gm/ID about 10, VGS leaves the tail
 0.2 V at ss and -20 C} 120 -125 0 1 0.2 0.2 {}
 T {matched to M1} 520 -125 0 0 0.2 0.2 {}
-T {VDSAT about 0.25 V, so GATE can
-rise to VIN - 0.4 V at no load} 100 -335 0 1 0.2 0.2 {}
+T {VDSAT 0.12 to 0.21 V, VIN - GATE
+0.38 to 0.62 V at no load} 100 -335 0 1 0.2 0.2 {}
 T {matched to M3} 540 -340 0 0 0.2 0.2 {}
 T {power-down pull-ups,
 L 0.5 um for 3.3 V of VGS} 720 -345 0 0 0.2 0.2 {}

@@ -187,7 +187,7 @@ Output accuracy
 ---------------
 
 The divider has no trim, so the output's spread is the error amplifier's offset times 2.08
-plus the divider's ratio error, in quadrature. We budgeted it as follows at tt, one sigma.
+plus the divider's ratio error, in quadrature. Its budget at tt, one sigma, is as follows.
 
 .. list-table::
    :header-rows: 1
@@ -197,23 +197,28 @@ plus the divider's ratio error, in quadrature. We budgeted it as follows at tt, 
      - input-referred
      - at VOUT
    * - OpAmp input pair
-     - 1.0 mV
+     - 0.46 mV
      -
    * - OpAmp load mirror
-     - 0.6 mV
+     - 0.55 mV
      -
    * - OTA and the MIR path, divided by the OpAmp's gain
      - 0.2 mV
      -
    * - compound amplifier
-     - 1.2 mV
-     - 2.5 mV
+     - 0.75 mV
+     - 1.55 mV
    * - divider ratio, 52 units of 336 um2
      -
      - 1.0 mV
    * - total
      -
-     - 2.7 mV (0.11%)
+     - 1.84 mV (0.07%)
+
+The pair and load rows use the operating point at tt of a schematic run (a scratch deck on the
+pattern of ``benches/reg.sp``, not committed), where the pair's gm/ID is 6.7 and spans 4.6 at
+fast to 9.1 at slow. Both rows count the kit's threshold and current-factor mismatch on both
+sides, and the load stack's gm is 0.54 times the pair's.
 
 The 40 fixed-seed mismatch samples of the offset bench at tt (R1, extracted core) measure
 these parts directly. Each sample prints the offset V(FB) - VREF and the output error VOUT -
@@ -239,8 +244,8 @@ these parts directly. Each sample prints the offset V(FB) - VREF and the output 
      - 0.34 mV
      - 1.86 mV
 
-The amplifier's offset sigma is 0.75 mV against the specification's 2 mV, well inside its own
-budget of 1.2 mV, and the divider's part lands where we budgeted it. The output's mean plus
+The amplifier's offset sigma is 0.75 mV against the specification's 2 mV, the same as its
+budget, and the divider's part lands where it was budgeted. The output's mean plus
 and minus three sigma is -5.22 to +5.90 mV, inside the own row of plus and minus 7.5 mV
 (0.3%). Without mismatch VOUT reads 2.496 V at every corner and load (R1), and at every
 crossing point of ``make crossings`` (``doc/crossings.csv``). The load and line regulation

@@ -46,14 +46,16 @@ def loop_gain():
     finish(figure, gain, "Loop gain, 400 pF", "loop_gain.png", ncol=3)
 
 
-def output_transient(bench, start, xlabel, xlim, title, name):
-    """VOUT at 400 pF, 50 uA and 5 mA, every corner; start(t, second) gives the time origin."""
+def output_transient(bench, start, xlabel, xlim, title, name, cases=None):
+    """VOUT of each corner and case (run folder suffix, label); start(t, second) gives the time
+    origin. The cases default to 400 pF at 50 uA and 5 mA."""
+    cases = cases or (("ccol_100p_iload_50u", "50uA"), ("ccol_100p_iload_5m", "5mA"))
     figure, axis = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
-        for load in ("50u", "5m"):
-            folder = RUNS / bench / f"{corner}_ccol_100p_iload_{load}"
+        for suffix, label in cases:
+            folder = RUNS / bench / f"{corner}_{suffix}"
             t, (vout, second) = measure.read_real(folder / f"{bench}.txt", 2)
-            axis.plot((t - start(t, second)) * 1e6, vout, label=f"{corner}, {load}A")
+            axis.plot((t - start(t, second)) * 1e6, vout, label=f"{corner}, {label}")
     axis.axhspan(2.496 * 0.99, 2.496 * 1.01, color="0.85")
     axis.set_xlabel(xlabel)
     axis.set_ylabel("VOUT (V)")
@@ -70,13 +72,26 @@ def startup():
 def supply_rejection():
     figure, axis = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
-        folder = RUNS / "psrr" / f"{corner}_ccol_100p_iload_5m"
-        f, (vout,) = measure.read_complex(folder / "psrr.txt", 1)
-        axis.semilogx(f, -20 * np.log10(np.abs(vout)), label=corner)
+        for load in ("50u", "5m"):
+            folder = RUNS / "psrr" / f"{corner}_ccol_100p_iload_{load}"
+            f, (vout,) = measure.read_complex(folder / "psrr.txt", 1)
+            axis.semilogx(f, -20 * np.log10(np.abs(vout)), label=f"{corner}, {load}A")
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("PSRR (dB)")
     axis.grid(True, which="both", alpha=0.3)
-    finish(figure, axis, "Supply rejection at 5 mA, 400 pF", "psrr.png", ncol=1)
+    finish(figure, axis, "Supply rejection, 400 pF", "psrr.png")
+
+
+def load_step():
+    output_transient("loadstep", lambda t, _: 0.0, "time (us)", (0, 90),
+                     "Column load from 50 uA to 5 mA at 10 us and back at 50 us, 1 us edges",
+                     "loadstep.png", cases=(("ccol_0", "300 pF"), ("ccol_100p", "400 pF")))
+
+
+def supply_step():
+    output_transient("vinstep", lambda t, _: 0.0, "time (us)", (0, 90),
+                     "VIN from 3.0 V to 3.3 V at 10 us and back at 50 us, 1 us edges, 300 pF",
+                     "vinstep.png", cases=(("iload_50u", "50uA"), ("iload_5m", "5mA")))
 
 
 def wakeup():
@@ -89,3 +104,5 @@ if __name__ == "__main__":
     startup()
     supply_rejection()
     wakeup()
+    load_step()
+    supply_step()

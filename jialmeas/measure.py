@@ -15,10 +15,13 @@ IQ_WINDOW_START = 0.5       # fraction of the run where the iq average starts
 T_VOUT = 100e-6             # s, startup output sample time
 T_IBIAS = 60e-6             # s, startup bias current sample time
 T_VIN_STEP = 20e-6          # s, VIN step of the recovery bench
+T_STEP_UP = 10e-6           # s, load and supply steps of the loadstep and vinstep benches
+T_STEP_DOWN = 50e-6         # s, and their return
 F_GM = 100e3                # Hz, error amplifier transconductance frequency
 GM_ZERO_RATIO = math.sqrt(2.0)  # |Gm| at the compound zero over |Gm(F_GM)|
 F_PSRR_LOW = 1e3            # Hz
 F_PSRR_HIGH = 100e3         # Hz
+F_PSRR_TOP = 1e6            # Hz
 F_NOISE_SPOTS = (1e3, 10e3) # Hz, spot noise densities
 F_NOISE_BAND = (10.0, 100e3)  # Hz, band of the integrated output noise
 F_RHIGH_CHECK = 100e3       # Hz, well above the resistor's flicker corner
@@ -467,6 +470,39 @@ def peak_after_mv(t, vout, step: float = T_VIN_STEP, target: float = VOUT_NOM) -
     if not later.any():
         return None
     return (float(np.max(vout[later])) - target) * 1e3
+
+
+def excursions_mv(t, v, start: float, stop: float) -> tuple[float, float]:
+    """(fall, rise) in mV: how far v goes below and above its value at `start` up to `stop`."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if not t[0] < start < stop <= t[-1]:
+        raise ValueError(f"the run ({t[0]:g} to {t[-1]:g} s) does not span {start:g} to {stop:g} s")
+    window = (t >= start) & (t <= stop)
+    before = float(np.interp(start, t, v))
+    return (before - float(np.min(v[window]))) * 1e3, (float(np.max(v[window])) - before) * 1e3
+
+
+def load_step_figures(t, vout, iload, up: float = T_STEP_UP,
+                      down: float = T_STEP_DOWN) -> dict[str, float]:
+    """undershoot_mv after the load rises at `up`, overshoot_mv after it falls at `down`, and the
+    load current drawn before each edge (iload_low_ua, iload_high_ma)."""
+    t = np.asarray(t, dtype=float)
+    undershoot, _ = excursions_mv(t, vout, up, down)
+    _, overshoot = excursions_mv(t, vout, down, float(t[-1]))
+    return {"undershoot_mv": undershoot, "overshoot_mv": overshoot,
+            "iload_low_ua": float(np.interp(up, t, iload)) * 1e6,
+            "iload_high_ma": float(np.interp(down, t, iload)) * 1e3}
+
+
+def supply_step_figures(t, vout, up: float = T_STEP_UP,
+                        down: float = T_STEP_DOWN) -> dict[str, float]:
+    """Largest move of vout from its value before each supply edge: up_mv after `up`,
+    down_mv after `down`, deviation_mv the larger of the two."""
+    t = np.asarray(t, dtype=float)
+    up_mv = max(excursions_mv(t, vout, up, down))
+    down_mv = max(excursions_mv(t, vout, down, float(t[-1])))
+    return {"up_mv": up_mv, "down_mv": down_mv, "deviation_mv": max(up_mv, down_mv)}
 
 
 # POWER-DOWN

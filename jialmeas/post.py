@@ -43,7 +43,8 @@ def bench_psrr(folder: Path) -> Figures:
     """psrr.txt: v(vout) for a 1 V AC on VIN."""
     f, (vout,) = m.read_complex(folder / "psrr.txt", 1)
     return {"psrr_1k_db": m.psrr_db(f, vout, m.F_PSRR_LOW),
-            "psrr_100k_db": m.psrr_db(f, vout, m.F_PSRR_HIGH)}
+            "psrr_100k_db": m.psrr_db(f, vout, m.F_PSRR_HIGH),
+            "psrr_1m_db": m.psrr_db(f, vout, m.F_PSRR_TOP)}
 
 
 def bench_iq(folder: Path) -> Figures:
@@ -70,6 +71,18 @@ def bench_recovery(folder: Path) -> Figures:
     """recovery.txt: v(vout) against time, VIN stepping up at T_VIN_STEP."""
     t, (vout,) = m.read_real(folder / "recovery.txt", 1)
     return {"recover_us": m.recovery_us(t, vout), "peak_mv": m.peak_after_mv(t, vout)}
+
+
+def bench_loadstep(folder: Path) -> Figures:
+    """loadstep.txt: v(vout) and the load current drawn from it against time."""
+    t, (vout, iload) = m.read_real(folder / "loadstep.txt", 2)
+    return m.load_step_figures(t, vout, iload)
+
+
+def bench_vinstep(folder: Path) -> Figures:
+    """vinstep.txt: v(vout) and v(vin) against time."""
+    t, (vout, _) = m.read_real(folder / "vinstep.txt", 2)
+    return m.supply_step_figures(t, vout)
 
 
 def bench_wakeup(folder: Path) -> Figures:
@@ -109,6 +122,8 @@ BENCHES = {
     "startup": bench_startup,
     "erramp": bench_erramp,
     "recovery": bench_recovery,
+    "loadstep": bench_loadstep,
+    "vinstep": bench_vinstep,
     "wakeup": bench_wakeup,
     "pd": bench_pd,
     "noise": bench_noise,

@@ -8,7 +8,8 @@ ROOT = Path(__file__).resolve().parents[1]
 # replica subcircuit in benches/sense.inc, and the cell and device it stands for
 REPLICAS = [("sense_mn1", "jial_bias", "XMN1"),
             ("sense_tail", "jial_ota", "XM5"),
-            ("sense_m4", "jial_ota", "XM4")]
+            ("sense_m4", "jial_ota", "XM4"),
+            ("sense_optail", "jial_opamp", "XM5")]
 
 
 def sizes(line):

@@ -486,6 +486,7 @@ def test_psrr_power_law_exact():
     vout = 1e-3 * (f / 1e3) * np.exp(0.7j)
     assert m.psrr_db(f, vout, 1e3) == pytest.approx(60.0, abs=1e-9)
     assert m.psrr_db(f, vout, 1e5) == pytest.approx(20.0, abs=1e-9)
+    assert m.psrr_db(f, vout, 1e6) == pytest.approx(0.0, abs=1e-9)
 
 
 def test_psrr_first_order():
@@ -708,6 +709,66 @@ def test_recovery_peak_after_step_only():
     assert m.peak_after_mv(t[t < 15e-6], wave[t < 15e-6]) is None
 
 
+def bump(t, start, height, tau=2e-6):
+    """A pulse that starts at `start` and peaks at `height` tau later."""
+    x = np.clip(t - start, 0, None) / tau
+    return height * x * np.exp(1 - x)
+
+
+def load_step_wave(t):
+    """2.5 V, a 240 mV dip after the load rises at 10 us with a 30 mV bump after it, and a
+    280 mV rise after the load falls at 50 us with a 50 mV dip after it."""
+    up, down = m.T_STEP_UP, m.T_STEP_DOWN
+    return (2.5 + bump(t, up, -0.24) + bump(t, up + 12e-6, 0.03)
+            + bump(t, down, 0.28) + bump(t, down + 12e-6, -0.05))
+
+
+def load_current(t):
+    return np.interp(t, [0, m.T_STEP_UP, m.T_STEP_UP + 1e-6, m.T_STEP_DOWN,
+                         m.T_STEP_DOWN + 1e-6, 1.0], [50e-6, 50e-6, 5e-3, 5e-3, 50e-6, 50e-6])
+
+
+def supply_step_wave(t, after_up, after_down):
+    return 2.5 + bump(t, m.T_STEP_UP, after_up) + bump(t, m.T_STEP_DOWN, after_down)
+
+
+def test_load_step_figures():
+    t = np.linspace(0, 90e-6, 18001)
+    figures = m.load_step_figures(t, load_step_wave(t), load_current(t))
+    assert figures["undershoot_mv"] == pytest.approx(240.0, abs=0.05)
+    assert figures["overshoot_mv"] == pytest.approx(280.0, abs=0.05)
+    assert figures["iload_low_ua"] == pytest.approx(50.0)
+    assert figures["iload_high_ma"] == pytest.approx(5.0)
+
+
+def test_load_step_needs_both_edges():
+    t = np.linspace(0, 45e-6, 4501)
+    with pytest.raises(ValueError, match="does not span"):
+        m.load_step_figures(t, load_step_wave(t), load_current(t))
+
+
+@pytest.mark.parametrize("after_up, after_down, up, down", [
+    (0.21, -0.25, 210.0, 250.0),
+    (-0.25, 0.21, 250.0, 210.0),
+    (0.04, 0.0, 40.0, 0.0),
+])
+def test_supply_step_figures(after_up, after_down, up, down):
+    t = np.linspace(0, 90e-6, 18001)
+    figures = m.supply_step_figures(t, supply_step_wave(t, after_up, after_down))
+    assert figures["up_mv"] == pytest.approx(up, abs=0.05)
+    assert figures["down_mv"] == pytest.approx(down, abs=0.05)
+    assert figures["deviation_mv"] == pytest.approx(max(up, down), abs=0.05)
+
+
+def test_excursions_against_the_value_at_the_edge():
+    t = np.linspace(0, 10.0, 1001)
+    v = np.where(t < 4.0, 1.0, 1.0 + 0.003 * np.sin(t - 4.0))
+    fall, rise = m.excursions_mv(t, v + np.where(t < 2.0, 5.0, 0.0), 3.0, 10.0)
+    assert fall == pytest.approx(3.0, abs=1e-3) and rise == pytest.approx(3.0, abs=1e-3)
+    with pytest.raises(ValueError):
+        m.excursions_mv(t, v, 0.0, 10.0)
+
+
 def startup_wave(t):
     """0 to 2.6 V in 10 us, back to 2.5 V at 20 us, then flat.
 
@@ -844,7 +905,7 @@ def write_bench(folder: Path, bench: str) -> dict[str, float]:
     if bench == "psrr":
         f = np.logspace(0.137, 6.137, 61)
         write_complex(folder / "psrr.txt", f, 1e-3 * (f / 1e3) + 0j)
-        return {"psrr_1k_db": 60.0, "psrr_100k_db": 20.0}
+        return {"psrr_1k_db": 60.0, "psrr_100k_db": 20.0, "psrr_1m_db": 0.0}
     if bench == "iq":
         t = np.array([0, 0.5e-3, 0.6e-3, 1e-3])
         write_real(folder / "iq.txt", t, [-1e-3, -10e-6, -10e-6, -30e-6])
@@ -865,6 +926,15 @@ def write_bench(folder: Path, bench: str) -> dict[str, float]:
         t = np.linspace(0, 80e-6, 8001)
         write_real(folder / "recovery.txt", t, recovery_wave(t))
         return {"recover_us": 5.0 * math.log(0.104 / (m.BAND * m.VOUT_NOM)), "peak_mv": 104.0}
+    if bench == "loadstep":
+        t = np.linspace(0, 90e-6, 9001)
+        write_real(folder / "loadstep.txt", t, load_step_wave(t), load_current(t))
+        return {"undershoot_mv": 240.0, "overshoot_mv": 280.0,
+                "iload_low_ua": 50.0, "iload_high_ma": 5.0}
+    if bench == "vinstep":
+        t = np.linspace(0, 90e-6, 9001)
+        write_real(folder / "vinstep.txt", t, supply_step_wave(t, 0.21, -0.25), 3.0 + 0 * t)
+        return {"up_mv": 210.0, "down_mv": 250.0, "deviation_mv": 250.0}
     if bench == "wakeup":
         t = np.linspace(0, 160e-6, 16001)
         write_real(folder / "wakeup.txt", t, wakeup_wave(t), pd_wave(t))
