@@ -129,7 +129,7 @@ figure that ``signoff/jial.toml`` and ``signoff/jial_core.toml`` hold. The minim
 are taken over the three corners and every load and column load of the row, and the typical
 value over the row's points at tt. A row marked stretch gates nothing and is printed as it is.
 Rows of the specification are the binding ones. The project's own rows cover stability,
-headroom, transients and the output noise, whose limits are this datasheet's own maxima. On
+headroom, transients, the output noise and two layout rules, whose limits are this datasheet's own maxima. On
 the extracted core Newton's operating point does not converge at VIN of 3.0 V, so every bench
 takes its operating point from a 1 ms transient from rest, which agrees with a temperature
 sweep's solution within 40 nV at ss 85 C and 50 uA.
@@ -159,10 +159,41 @@ crossover the phase comes within 2.6 deg of -180 deg without crossing it (slow, 
 
 .. figure:: psrr.png
 
-   Supply rejection at 5 mA and 400 pF.
+   Supply rejection at 50 uA and 5 mA, 400 pF, every corner.
 
-The supply rejection is 58.1 dB at 1 kHz at slow and falls to a few dB near the crossover.
-The start-up curve shows the consequence, which the limits of the design below describe.
+The supply rejection is 58.1 dB at 1 kHz at slow, at 50 uA as at 5 mA, and falls to a few dB
+near the crossover. At 1 MHz it is -0.20 to -0.11 dB at 5 mA; at 50 uA it climbs again above
+about 400 kHz, to 3.0 to 5.6 dB at 1 MHz (0.8 to 4.5 dB at 100 kHz), because the pass device's gds is small there and
+the output capacitance takes the ripple. The start-up curve shows the consequence, which the
+limits of the design below describe.
+
+.. figure:: loadstep.png
+
+   Output for a column load stepped from 50 uA to 5 mA at 10 us and back at 50 us, 1 us
+   edges, with 0 and 100 pF of column load beside the 300 pF inside.
+
+The load is drawn as a column would draw it: a 1:1 sg13_hv NMOS mirror (w = 200 um, l = 2 um)
+from VOUT, fed a reference current of 50 uA stepped to 5 mA. Because the mirror's output
+sits at 2.5 V and its diode at one VGS, it draws 54.7 to 55.2 uA at the low end and 5.05 mA
+at the high end (R1, ``benches/loadstep.sp``). The output falls by 220.0 to 260.0 mV when
+the load rises and rises by 263.1 to 279.2 mV when it falls (slow being the most), inside the
+300 mV of the own binding rows at every corner and outside their 150 mV stretch rows. The
+model's undershoot for the same step, 219.3 to 257.4 mV, is within 1% of the transistors' at
+each corner (the model table below). The overshoot is the larger: the loop has pulled GATE down
+for 5 mA and must slew it back up by about 0.3 to 0.4 V through Cc on the OTA's tail current while
+the pass device still sources 5 mA into a load of 50 uA.
+
+.. figure:: vinstep.png
+
+   Output for VIN stepped from 3.0 V to 3.3 V at 10 us and back at 50 us, 1 us edges,
+   through 1 Ohm of supply resistance, 300 pF.
+
+A 0.3 V supply step inside the operating range moves the output by 181.0 to 236.5 mV on the
+rising edge and 184.5 to 244.7 mV on the falling one (R1, slow at 5 mA the most), against the
+50 mV own stretch row. This is the supply rejection near the crossover in the time domain:
+GATE follows VOUT through Cc rather than VIN, so most of the step reaches the pass device's
+VSG, and the loop takes 3.2 to 12.6 us to pull the output back into 1% (read from the same
+waveforms).
 
 .. figure:: wakeup.png
 
@@ -451,10 +482,15 @@ Limits of the design
 
 The supply rejection above the crossover is low, 1.6 to 5.1 dB at 100 kHz and 5 mA against
 the 20 dB stretch row (R1, slow with 100 pF being the least), and 2.4 to 4.9 dB at the
-crossings. Above the crossover Cc holds GATE to VOUT rather than to VIN, so the pass device
+crossings; at 1 MHz and 5 mA it is about 0 dB (-0.20 to -0.11 dB, R1) against the own 20 dB
+stretch row. Above the crossover Cc holds GATE to VOUT rather than to VIN, so the pass device
 sees the supply's ripple as gate drive and the loop has no gain left to fight it.
 
 The same hole lets a fast supply edge through to the output:
+
+- A 0.3 V step of VIN inside the operating range, 3.0 V to 3.3 V and back in 1 us, moves the
+  output by up to 244.7 mV (slow, 5 mA, R1) against the own stretch row of 50 mV, at 50 uA as
+  at 5 mA.
 
 - Start-up with VREF already present. During a 10 us ramp of VIN the output follows VIN once
   it passes 2.496 V and peaks up to 429 mV high (tt, 50 uA, 100 pF, R1), and up to 470 mV at
@@ -464,12 +500,22 @@ The same hole lets a fast supply edge through to the output:
 - A VIN step from 2.3 V to 3.0 V in 1 us at 5 mA. The output peaks up to 474 mV high (tt, R1),
   479 mV at the crossings, and is back within 1% after at most 36.0 us (slow, R1).
 
+A load step of 50 uA to 5 mA in 1 us moves the output by up to 260.0 mV down and, on the way
+back, 279.2 mV up (slow, R1), inside the own binding rows of 300 mV and outside the own
+stretch rows of 150 mV. The undershoot is set by the pass device's gate drive, which Cc takes
+from the output's dip while the OTA slews GATE; the overshoot by the same slew in the other
+direction.
+
+The quiescent current with no load is 50.8 uA at tt, 32.9 uA at slow and 87.0 uA at fast
+(R1, every corner within the own row of 150 uA). The fast corner's divider alone takes
+about 31 uA, and the beta multiplier's PTAT current rises with temperature.
+
 Loads that cannot take 2.9 V for a few microseconds need a slower supply edge, or VREF to
 ramp with VIN, which kept the start-up peak at 130 mV in the first form of the start-up bench
 (schematic).
 
 Both overshoot rows are own stretch rows and stand in the pending list with their best
-figures. We tried a dead-zone boost that pulls GATE up once FB is 20 to 40 mV above VREF. It
+figures. A dead-zone boost that pulls GATE up once FB is 20 to 40 mV above VREF was tried. It
 lowered the tt peak by about 250 mV in scratch runs on the schematic, but it left about
 200 mV and added a high-gain path, so it is not in this build. Three attempts at a load-following OTA bias
 reached 20.4 dB at 100 kHz at tt and 19.8 dB at slow, and each broke another row. The design
@@ -507,7 +553,7 @@ between the two low-frequency poles (section II), and the paper names the drawba
 scheme (ESR poorly specified, dependent on temperature, and larger overshoot with large ESR).
 Jial is on-chip and has no pin for a capacitor. Its output capacitance is 300 pF of cap_cmim
 plus 0 to 100 pF of column load, with no useful series resistance, so there is no ESR zero.
-We worked both plain compensations by hand, with the operating points of the next section.
+Both plain compensations were worked by hand, with the operating points of the next section.
 With the output pole dominant the crossover at 5 mA would lie at several hundred megahertz,
 far above the gate pole. With the gate pole dominant the crossover would have to stay below
 the output pole, 5.5 kHz at 50 uA and 400 pF with a current-sink load, which needs about 65 nF
@@ -566,7 +612,7 @@ The compound transconductance at 100 kHz is at least 35.1 uS (slow, R1).
 Undegenerated PMOS OpAmp pair
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-We first planned to lower the OpAmp's first-stage transconductance by degenerating its input
+The first plan lowered the OpAmp's first-stage transconductance by degenerating its input
 pair with rhigh. The resistors' mismatch then adds their drop times their spread to the
 offset, about 3 mV for the transconductance that was needed, which alone breaks the 2 mV row.
 The OpAmp's pair is therefore PMOS and undegenerated (no body effect, and 4.5 mV um of

@@ -144,7 +144,7 @@ def source_of(settings: dict, figure: str) -> str:
     bench = next((one for one in settings.get("bench", []) if one.get("name") == bench_name), {})
     if bench_name == "model":
         return "model"
-    if settings.get("kind") == "analog" and "command" in bench:
+    if "command" in bench and (settings.get("kind") == "analog" or not bench.get("cell")):
         return "layout"
     layouts = settings.get("library", {}).get("layout") or any("layout" in cell for cell in settings.get("cell", []))
     return "extracted core" if layouts else "schematic"

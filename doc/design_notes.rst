@@ -452,7 +452,7 @@ The first wake-up runs (schematic, tt) took 51 to 54 us against the 50 us row. V
 5% after 9 to 10 us, then sat 72 mV high for 30 us. During the climb FB is far below VREF, so
 the OpAmp's first-stage node X ran up to 2.06 V (the pair's common source) while OUT sat at
 0.07 V. With the injector at its bound the OTA balances it only with FB 35 mV above VREF, and X
-had to come back by 1 V through C_M on a fraction of a microampere. We added MCL, a PMOS from X
+had to come back by 1 V through C_M on a fraction of a microampere. MCL was added, a PMOS from X
 to VSS with its gate on OUT and its NWell on X. It is off while OUT sits near VREF, and
 conducts once OUT falls below X - VTP, which holds X near its working value. At 2/1 it gave
 28 us at tt and 49 us at slow. At 20/0.5 OUT stays higher and wake-up is 23 to 24 us at tt,

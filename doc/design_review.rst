@@ -374,3 +374,66 @@ The reviewer also found the second pole at fast, 80 uA and 370 pF unchanged (577
 610 kHz after, by hand from simulated device figures), the reduced regulator's phase margin
 at 57 to 74 deg at fast, no change in the supply rejection at 1 kHz and 100 kHz or in a
 3.0 to 3.3 V line step, and the reverse step's overshoot down from 326 to 262 mV at slow.
+
+Review of the signed-off build
+------------------------------
+
+After the specification was signed off (commit 4ae6bec), the build was read again: the
+operating points of a schematic run at every corner, the sign-off configurations and the
+drawn core's GDS. The findings E1 to E7 concern the matching of the drawn core; they stay
+open until the core is redrawn for the settled circuit, and each will get its own table then.
+The table below holds the findings repaired in this build. Figures are from the whole
+``signoff run signoff/jial.toml`` on the extracted core, and from ``signoff run
+signoff/jial_core.toml`` for E8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix or reason for none
+     - test or run
+   * - E8
+     - medium
+     - The two layout rules of the project's own (LU.b tie distance and the wide-line space)
+       stood as 'tool:' rows in signoff/jial_core.toml, because a bench of kind analog needs
+       a cell and must then read $SIGNOFF_NETLIST, which holds no layout. So
+       ``signoff run signoff/jial_core.toml`` could never read SIGNOFF PASS.
+     - Fixed. The rules bench, a command bench with no cell and ``no_corners``, and its two
+       rows moved into signoff/jial.toml, whose kind takes such a command's figures as
+       printed, each row at tt with the reason that a layout figure is the same at every
+       corner. The 'tool:' rows left signoff/pending. layout/rulecheck.py and its
+       known-answer tests stay.
+     - Rows ``latchup_tie_distance`` (11.5 um against 20 um) and ``wide_line_space`` (0
+       places) in ``signoff run signoff/jial.toml``; ``signoff run
+       signoff/jial_core.toml`` reads SIGNOFF PASS; ``tests/test_layout_rules.py``.
+   * - E11
+     - medium
+     - The own row ``opamp_tail`` judged the VDS of the OpAmp's PMOS tail alone, while that
+       device's VDSAT is 0.20 V at slow and 0.38 V at fast, so a tail in triode would have
+       passed.
+     - Fixed. A replica of the tail (``sense_optail`` in benches/sense.inc, the same
+       device, gate and source as XM5 of jial_opamp) prints VDS minus VDSAT, and the row
+       asks for at least 0.1 V, as for the OTA's tail.
+     - Row ``opamp_tail`` (0.645 V at slow, 5 mA, the least); ``tests/test_benches.py``
+       holds the replica's device, gate and source to those of XM5.
+   * - E12
+     - low
+     - Two comments that the operating point contradicts: the OpAmp pair's "gm/ID about 13"
+       (6.7 at tt, 9.1 at slow, 4.6 at fast), which the datasheet's offset budget for the
+       pair and its load used; and the OTA mirror's "VDSAT about 0.25 V" (0.12 to 0.21 V
+       since the mirror was widened fourfold).
+     - Fixed. The comments in cells/jial_opamp.sch and cells/jial_ota.sch give the measured
+       ranges. The datasheet's budget now reads 0.46 mV for the pair, 0.55 mV for its load
+       and 0.75 mV for the compound amplifier, the sigma that the offset bench measures.
+     - Row ``offset`` (0.755 mV sigma of 40 samples at tt); ``doc/datasheet.rst``, output
+       accuracy.
+
+The same reading found the weakness that the product's use exposes most, the supply
+rejection above the crossover, and that no transistor bench measured the load step at slow
+and fast, its overshoot, a supply step inside the operating range, or the quiescent current
+away from tt. Those benches and rows are now in signoff/jial.toml (``loadstep``,
+``vinstep``, ``iq_corners``, ``psrr_1m``, ``psrr_1k_light``); their figures are in the
+datasheet, and the stretch rows they miss are in signoff/pending.

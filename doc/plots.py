@@ -84,13 +84,13 @@ def supply_rejection():
 
 def load_step():
     output_transient("loadstep", lambda t, _: 0.0, "time (us)", (0, 90),
-                     "Column load from 50 uA to 5 mA at 10 us and back at 50 us, 1 us edges",
+                     "Load 50 uA to 5 mA and back, 1 us edges",
                      "loadstep.png", cases=(("ccol_0", "300 pF"), ("ccol_100p", "400 pF")))
 
 
 def supply_step():
     output_transient("vinstep", lambda t, _: 0.0, "time (us)", (0, 90),
-                     "VIN from 3.0 V to 3.3 V at 10 us and back at 50 us, 1 us edges, 300 pF",
+                     "VIN 3.0 V to 3.3 V and back, 1 us edges, 300 pF",
                      "vinstep.png", cases=(("iload_50u", "50uA"), ("iload_5m", "5mA")))
 
 

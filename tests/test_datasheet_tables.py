@@ -74,6 +74,19 @@ def test_schematic_without_layout(case):
     assert rows["output voltage within 0.5% at every corner"][6] == "schematic, met"
 
 
+def test_command_without_cell_is_layout(case):
+    """A command bench with no cell (the rule script on the GDS) is labelled layout."""
+    config = case / "signoff" / "demo.toml"
+    text = config.read_text().replace('figure = "reg.peak_mv"', 'figure = "rules.peak_mv"')
+    config.write_text(text + '\n[[bench]]\nname = "rules"\ncommand = "python3 rules.py"\n'
+                      'no_corners = "the layout is the same at every corner"\n')
+    done, output = generate(case)
+    assert done.returncode == 0, done.stderr
+    rows = entries(output.read_text())
+    assert rows["peak after a step"][6] == "layout, unmet (stretch)"
+    assert rows["output voltage within 0.5% at every corner"][6] == "extracted core, met"
+
+
 @pytest.mark.parametrize("damage", [
     "no table", "no values", "garbled value", "extremes disagree", "no report",
     "unknown row", "values without a table row", "bad header",

@@ -55,8 +55,11 @@ given.
 | line regulation, 3.0 to 3.3 V | 8.8e-5 | %/V | at most 0.1 | fast, 5 mA |
 | dropout at 5 mA | 23.8 | mV | at most 300 | slow |
 | PSRR at 1 kHz, 5 mA | 58.1 | dB | at least 46 | slow |
+| PSRR at 1 kHz, 50 uA (own row) | 58.1 | dB | at least 46 | slow, 100 pF |
 | PSRR at 100 kHz, 5 mA (stretch) | 1.6 | dB | at least 20, unmet | slow |
+| PSRR at 1 MHz, 5 mA (own stretch row) | -0.20 | dB | at least 20, unmet | slow, no column load |
 | quiescent current, no load | 50.8 | uA | at most 150 | tt |
+| quiescent current, no load, every corner (own row) | 86.96 | uA | at most 150 | fast |
 | bias current, lesser of two starts | 2.37 | uA | at least 1 | slow |
 | output 100 us after a 10 us ramp | 2.4962 | V | 2.4835 to 2.5085 | slow, 5 mA |
 | settling into 1% after the ramp starts | 29.9 | us | at most 50 | slow, 5 mA, 100 pF |
@@ -66,24 +69,33 @@ given.
 | least phase plus 180 deg below the crossover (own row) | 2.63 | deg | above 0 | slow, 500 uA, 100 pF |
 | OTA tail VDS - VDSAT (own row) | 0.156 | V | at least 0.1 | fast, 5 mA |
 | mirror device M4 VDS - VDSAT (own row) | 0.170 | V | at least 0.1 | fast, no load |
-| OpAmp tail VDS (own row) | 0.85 | V | at least 0.2 | slow |
+| OpAmp tail VDS - VDSAT (own row) | 0.645 | V | at least 0.1 | slow, 5 mA |
 | pass device VDS - VDSAT at 5 mA (own row) | 0.29 | V | at least 0.15 | slow |
 | compound Gm at 100 kHz (own row) | 35.1 | uS | at least 20 | slow |
 | compound zero (own rows, one a corner) | 14.1 / 9.8 / 22.1 | kHz | at most 16.7 / 11.7 / 28.3 | tt / slow / fast |
 | recovery after VIN steps to 3.0 V from 2.3 V and 2.6 V (own row) | 36.0 | us | at most 50 | slow, from 2.3 V |
 | peak after that step (own stretch row) | 474 | mV | at most 125, unmet | tt, from 2.3 V |
 | start-up overshoot, VREF present (own stretch row) | 429 | mV | at most 125, unmet | tt, 50 uA, 100 pF |
+| fall after a load step, 50 uA to 5 mA in 1 us, on transistors (own row) | 260.0 | mV | at most 300 | slow, 100 pF |
+| rise after the load steps back to 50 uA (own row) | 279.2 | mV | at most 300 | slow, no column load |
+| the same two against 150 mV (own stretch rows) | 260.0 / 279.2 | mV | at most 150, unmet | slow |
+| largest move after VIN steps 3.0 to 3.3 V and back in 1 us (own stretch row) | 244.7 | mV | at most 50, unmet | slow, 5 mA |
 | output noise at 1 kHz, 10 kHz, and 10 Hz to 100 kHz (own rows) | 239.9 / 189.5 / 50.2 | nV/sqrt(Hz), uV | at most 300 / 250 / 65 | fast / slow / fast |
+| farthest N+ from a substrate tie in the drawn core, LU.b (own row) | 11.5 | um | at most 20 | layout |
+| places below the kit's wide-line space in the drawn core (own row) | 0 | | at most 0 | layout |
 
 The drawn core measures 152.6 um by 154.7 um (23,609 um2, from `signoff run
-signoff/jial_core.toml`, which passes its DRC, LVS and extraction and catches the planted
-layout fault). The OTA's NMOS pair and the OpAmp's PMOS pair are common-centroid with dummies
+signoff/jial_core.toml`, which reads SIGNOFF PASS: it passes its DRC, LVS and extraction and
+catches the planted layout fault). The two layout rules of the project's own, LU.b's tie
+distance and the wide-line space, are measured on the same GDS by `layout/rulecheck.py` as the
+`rules` bench of `signoff/jial.toml`, beside the kit's DRC deck, which runs them too. The OTA's NMOS pair and the OpAmp's PMOS pair are common-centroid with dummies
 at the row ends, and the beta multiplier's fingers interleave. The picture is drawn from the
 GDS by `layout/picture.py`.
 
 ![Layout of jial_core](doc/jial_core.png)
 
-Rows that are not met, and parts not built yet, are listed in `signoff/pending`. The
+Rows that are not met, and parts not built yet, are listed in `signoff/pending`; it holds no
+row against the sign-off command itself. The
 compound zero sits well below the crossover of 100 to 170 kHz. The main curves below are
 drawn by `doc/plots.py` from the same run, with the extracted core.
 
@@ -93,15 +105,24 @@ drawn by `doc/plots.py` from the same run, with the extracted core.
 
 ![Supply rejection](doc/psrr.png)
 
+![Load step](doc/loadstep.png)
+
+![Supply step](doc/vinstep.png)
+
 The supply rejection falls to a few dB near the crossover, so a fast supply edge reaches the
 output: a 10 us start-up ramp with the reference present, or a 1 us VIN step, lifts VOUT by
-up to about 0.5 V for a few microseconds. `doc/design_notes.rst` gives the cause and what
-was tried, and `doc/design_review.rst` the review findings and their tests.
+up to about 0.5 V for a few microseconds, and a 0.3 V step inside the operating range moves
+it by up to 245 mV. A load step of 50 uA to 5 mA and back in 1 us, drawn through an NMOS
+mirror as a column would draw it, moves VOUT by up to 260 mV down and 279 mV up, inside the
+300 mV of the own binding rows and outside the 150 mV stretch rows. `doc/design_notes.rst`
+gives the cause and what was tried, and `doc/design_review.rst` the review findings and their tests.
 
 `make crossings` runs the short benches on the extracted core at eleven process, supply,
 temperature and resistor crossings outside the signed-off corners and writes every figure to
-`doc/crossings.csv` (704 figures, none missing). Only the three rows above that stay unmet
-miss there too: PSRR at 100 kHz 2.4 to 4.9 dB, the start-up overshoot up to 470 mV and the
+`doc/crossings.csv` (704 figures, none missing, written at commit 4ae6bec: its `opamp_tail`
+entries are the tail's VDS alone, as that row was then judged, and the load-step and
+supply-step benches are not among its benches). Of its rows, only three stretch rows
+miss there: PSRR at 100 kHz 2.4 to 4.9 dB, the start-up overshoot up to 470 mV and the
 step's peak up to 479 mV. The benches take their operating point from a 1 ms transient,
 because Newton does not converge on the extracted core at VIN 3.0 V; the sign-off command
 notes this for each bench, and the design notes give the check against Newton's solution.
@@ -155,7 +176,7 @@ Run the tests (builds the netlists, then runs pytest on the measurement code):
     make test
 
 `make signoff` runs both sign-off configurations, the drawn core (`signoff/jial_core.toml`)
-and the regulator (`signoff/jial.toml`), about thirteen minutes on 8 cores. `make
+and the regulator (`signoff/jial.toml`), about fifteen minutes on 8 cores. `make
 crossings` runs the short benches at the crossings (about 40 minutes), and `make pictures`
 redraws the layout picture and the plots from the last sign-off run (it needs matplotlib).
 `make sweeps` fits the Verilog-A model at tt and runs its load-step and supply-rejection
