@@ -19,6 +19,10 @@ off once CTL nears VOUT - 0.8 V} 500 470 0 0 0.2 0.2 {}
 T {1/320 of MP} 960 -150 0 0 0.2 0.2 {}
 T {150 kOhm, CTL 2.4 V at 5 mA
 and below 1.5 V at 3 mA} 960 40 0 0 0.2 0.2 {}
+T {strong PMOS, weak NMOS, so CTLB
+falls only once MSW is off} 1160 -150 0 0 0.2 0.2 {}
+T {shorts Cc_b while MSW is open, so Cc_b
+holds no charge from an earlier load} 500 570 0 0 0.2 0.2 {}
 N -300 -200 440 -200 {lab=VIN}
 N 440 -200 520 -200 {lab=VIN}
 N 440 -200 440 -130 {lab=VIN}
@@ -51,6 +55,24 @@ N 900 -70 900 -10 {lab=CTL}
 N 900 -40 960 -40 {lab=CTL}
 N 900 50 900 80 {lab=VSS}
 N -260 40 -260 70 {lab=GATE}
+N 1100 -200 1200 -200 {lab=VIN}
+N 1200 -200 1200 -130 {lab=VIN}
+N 1200 -100 1240 -100 {lab=VIN}
+N 1240 -200 1240 -100 {lab=VIN}
+N 1200 -200 1240 -200 {lab=VIN}
+N 1140 -100 1160 -100 {lab=CTL}
+N 1140 -100 1140 0 {lab=CTL}
+N 1140 0 1160 0 {lab=CTL}
+N 1200 -70 1200 -30 {lab=CTLB}
+N 1200 -50 1280 -50 {lab=CTLB}
+N 1200 30 1200 60 {lab=VSS}
+N 1200 0 1240 0 {lab=VSS}
+N 1240 0 1240 60 {lab=VSS}
+N 1200 60 1240 60 {lab=VSS}
+N 440 560 440 600 {lab=GATE}
+N 440 480 440 500 {lab=CB}
+N 440 530 480 530 {lab=VIN}
+N 360 530 400 530 {lab=CTLB}
 N -260 130 -260 160 {lab=VOUT}
 N 440 -30 600 -30 {lab=VOUT}
 N 200 30 320 30 {lab=CB}
@@ -144,3 +166,31 @@ b=0
 m=1}
 C {lab_pin.sym} 900 80 0 0 {name=l7 lab=VSS}
 C {lab_wire.sym} 380 480 0 0 {name=l8 lab=CB}
+C {lab_pin.sym} 1100 -200 0 0 {name=l9 lab=VIN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1180 -100 0 0 {name=MPI
+w=4u
+l=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1180 0 0 0 {name=MNI
+w=1u
+l=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1140 -50 0 0 {name=l10 lab=CTL}
+C {lab_pin.sym} 1280 -50 2 0 {name=l11 lab=CTLB}
+C {lab_pin.sym} 1240 60 2 0 {name=l12 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 530 0 0 {name=MSH
+w=10u
+l=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 440 600 0 0 {name=l13 lab=GATE}
+C {lab_pin.sym} 480 530 2 0 {name=l14 lab=VIN}
+C {lab_pin.sym} 360 530 0 0 {name=l15 lab=CTLB}

@@ -153,6 +153,19 @@ figure is 20.4 dB at tt and 19.8 dB at slow (the second attempt), and the row st
 A load-following bias still looks like the way to this row, but it needs an injector whose
 range scales with the tail without adding a common-mode path to GATE.
 
+Once the specification was built, one more load-following bias was tried, again in scratch
+runs of the psrr and loop benches on the schematic at tt. A second bias line NBL took 2 uA
+from the bias mirror plus the current of a 1/320 replica of the pass device (w=6u l=0.5u)
+and fed both the OTA tail and the injector tails, so that every current reaching MIR and
+GATE scales together, with l=1u units for headroom and the OTA pair widened to w=32u. The
+crossover at 5 mA rose to 816 kHz and the rejection at 100 kHz to 18.4 dB, but pm_low fell
+to -74 deg at 500 uA and -83 deg at 5 mA. Scaling alone cannot cancel the conductance,
+because the degenerated injector's differential current is set by its input voltage over
+RD and not by its tail. With the injector tails left on NB the figures were the same, and
+with RD shorted the injector's gain swamped the OTA (crossover 168 kHz at 5 mA, margins
+meaningless). Any bias that follows GATE puts such a conductance on GATE, so the route was
+left for one that carries no DC current: the load-switched Miller capacitor below.
+
 Load-switched Miller capacitor (plan)
 -------------------------------------
 

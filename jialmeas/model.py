@@ -178,17 +178,25 @@ def _settle(vdd: float) -> list[str]:
 
 
 def blocks_deck(header, netlist, cells, vdd) -> str:
+    # In the pass device's own runs Cc's plate is left open, so that neither Cc switch
+    # carries current between VOUT and GATE.
     plate = far_plate(cells)
     lines = _head("Jial model fit: pass device sweep, capacitors and divider", header, netlist)
     lines += [".include pass_split.spice", "",
               "* PASS DEVICE WITHOUT CC",
               "vsource vin 0 {vdd}", "vsg vin gp dc 0", f"vdrain dp 0 dc {VOUT_NOM}",
-              instance("xdevice", cells, "jial_pass_device", VOUT="dp", GATE="gp", **({plate: "dp"} if plate else {})),
+              instance("xdevice", cells, "jial_pass_device", VOUT="dp", GATE="gp", **({plate: "df"} if plate else {})),
               ""]
     if plate:
-        lines += ["* CC SWITCH, ITS PLATE HELD JUST ABOVE VOUT",
-                  f"vswdrain sd 0 dc {VOUT_NOM}", f"vplate sp 0 dc {VOUT_NOM + SWITCH_PROBE:.6g}",
-                  instance("xswitch", cells, "jial_pass_device", VOUT="sd", GATE="gp", **{plate: "sp"}), ""]
+        # The plate sits midway between the two outputs, so the difference of the plate
+        # currents is the switch's alone and not that of anything else on the plate.
+        lines += ["* CC SWITCH, ITS PLATE BETWEEN TWO OUTPUTS",
+                  f"vplate sp 0 dc {VOUT_NOM + SWITCH_PROBE / 2:.6g}",
+                  f"vswlow sl 0 dc {VOUT_NOM}", "vplatelow sp spl 0",
+                  instance("xswitchlow", cells, "jial_pass_device", VOUT="sl", GATE="gp", **{plate: "spl"}),
+                  f"vswhigh sh 0 dc {VOUT_NOM + SWITCH_PROBE:.6g}", "vplatehigh sp sph 0",
+                  instance("xswitchhigh", cells, "jial_pass_device", VOUT="sh", GATE="gp", **{plate: "sph"}),
+                  ""]
     lines += ["* CC, OUTPUT CAPACITOR AND DIVIDER",
               "vcc cg 0 dc 0 ac 1",
               instance("xcc", cells, "jial_pass_cc", VOUT="0", GATE="cg", **({plate: "cp"} if plate else {})),
@@ -200,7 +208,8 @@ def blocks_deck(header, netlist, cells, vdd) -> str:
               "let vtap = v(ft)", 'echo "divider_tap = $&vtap"',
               "ac dec 1 10k 100k",
               "wrdata caps.txt i(vcc) i(vcout)" + (" i(vccplate)" if plate else ""),
-              f"dc vsg 0 {vdd} 2m", "wrdata pass_dc.txt i(vdrain)" + (" i(vplate)" if plate else ""),
+              f"dc vsg 0 {vdd} 2m",
+              "wrdata pass_dc.txt i(vdrain)" + (" i(vplatelow) i(vplatehigh)" if plate else ""),
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -213,7 +222,7 @@ def pass_deck(header, netlist, cells, vsg) -> str:
         lines += ["", f"vsource{k} s{k} 0 {{vdd}}", f"vsg{k} s{k} g{k} dc {volts:.9g} ac 1",
                   f"vdrain{k} d{k} 0 dc {VOUT_NOM} ac 0",
                   instance(f"xdevice{k}", cells, "jial_pass_device", VIN=f"s{k}", VOUT=f"d{k}", GATE=f"g{k}",
-                           **({plate: f"d{k}"} if plate else {}))]
+                           **({plate: f"f{k}"} if plate else {}))]
     vectors = " ".join(f"i(vdrain{k}) i(vsg{k})" for k in range(len(vsg)))
     lines += ["", ".control", "op"]
     for k in range(len(vsg)):
@@ -335,12 +344,12 @@ def fit_blocks(folder: Path, blocks_log: str, pass_log: str, erramp_file: Path, 
     cout = fit.capacitance(f, caps[1], 100e3)
     switched = {"ccsw": 0.0, "gsw": 0.0, "vsw": 1.0, "vswidth": 0.05}
 
-    vsg_sweep, sweeps = m.read_real(folder / "pass_dc.txt", 2 if plate else 1)
+    vsg_sweep, sweeps = m.read_real(folder / "pass_dc.txt", 3 if plate else 1)
     ids_sweep = sweeps[0]
     vsg = fit.gate_vsg(vsg_sweep, ids_sweep, PASS_LOADS)
     if plate:
         switched = {"ccsw": fit.capacitance(f, -caps[2], 100e3),
-                    **fit.switch_conductance(vsg_sweep, -sweeps[1] / SWITCH_PROBE)}
+                    **fit.switch_conductance(vsg_sweep, (sweeps[1] - sweeps[2]) / SWITCH_PROBE)}
         cc -= switched["ccsw"]
     f, gate_run = m.read_complex(folder / "pass_gate.txt", 2 * len(PASS_LOADS))
     _, drain_run = m.read_complex(folder / "pass_drain.txt", 2 * len(PASS_LOADS))
@@ -417,7 +426,7 @@ def transistor_fit(folder: Path, header: str, netlist: str, vdd: float, temp: fl
 
     blocks_log = simulate(folder, "blocks", blocks_deck(header, netlist, cells, vdd))
     plate = far_plate(cells) is not None
-    vsg_sweep, sweeps = m.read_real(folder / "pass_dc.txt", 2 if plate else 1)
+    vsg_sweep, sweeps = m.read_real(folder / "pass_dc.txt", 3 if plate else 1)
     vsg = fit.gate_vsg(vsg_sweep, sweeps[0], PASS_LOADS)
 
     decks = {"pass": pass_deck(header, netlist, cells, vsg),

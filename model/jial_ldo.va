@@ -30,7 +30,8 @@ parameter real cgd = 0.3p from [0:inf);         // gate to drain
 
 // MILLER CAPACITOR, OUTPUT AND DIVIDER
 // cc stays on GATE at every load. ccsw reaches VOUT through a switch that a replica of the
-// pass device opens at heavy load, with a conductance that falls with the pass device's VSG.
+// pass device opens at heavy load, with a conductance that falls with the pass device's VSG,
+// and a second switch shorts ccsw while the first is open.
 parameter real cc = 29p from [0:inf);
 parameter real ccsw = 0 from [0:inf);
 parameter real gsw = 1m from [0:inf);           // switch conductance while on
@@ -94,6 +95,7 @@ analog begin
     gswitch = gsw / (1.0 + limexp((V(VIN, GATE) - vsw) / vswidth));
     I(GATE, CB) <+ ccsw * ddt(V(GATE, CB));
     I(CB, VOUT) <+ (gswitch + 1e-12) * V(CB, VOUT);
+    I(CB, GATE) <+ (gsw - gswitch + 1e-12) * V(CB, GATE);
     I(VOUT, VSS) <+ cout * ddt(V(VOUT, VSS));
 
     // DIVIDER
