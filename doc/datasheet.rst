@@ -13,9 +13,7 @@ Voltage Regulators Using Compound OTA-OPAMP" (sections III and IV). A single-sta
 the pass gate and sets the loop's crossover. A two-stage Miller OpAmp shares its inputs and
 injects a bounded current at the OTA's mirror, which gives the loop its DC gain. A Miller
 capacitor Cc from the pass gate to the output splits the poles, so the crossover stays put
-while the load moves the output pole. Above about 3.5 mA a switch leaves only a fifteenth of
-Cc in place, so the crossover rises tenfold where the output pole allows it, and the supply
-rejection at 100 kHz with it.
+while the load moves the output pole.
 
 Every figure in this datasheet names the run that made it and whether it comes from the
 extracted core, the schematic or the model. In the sign-off runs the error amplifier and its
@@ -33,22 +31,17 @@ Block diagram
                                    │                           │
                            ┌───────┴────────┐            ┌─────┴─────┐
       VREF ───────┬───────►│ OTA            │  GATE      │ pass      │
-                  │   FB ─►│  MIR ◄─ inject ├──────┬────►│ 1920/0.5  ├──┬──────────┬─── VOUT
-                  │        └───────▲────────┘      │     │ PMOS      │  │          │
-                  │                │               │     └───────────┘  │          │
-                  │                │               ├─── Cc_a 2.05 pF ───┤    300 pF cap_cmim
-                  │                │               └─ Cc_b 29.4 pF ─SW──┤    + column load
-                  │                │                                 │  │
-                  │                │          opened above 3 to 4.5 mA  │
-                  │                │          by a 1/320 pass replica   │
-                  │        ┌───────┴────────┐                       27 units
-                  └───────►│ Miller OpAmp   │                       rhigh
-                      FB ─►│ + injector     │                           ├──── FB
-                           └───────▲────────┘                       25 units
-                                   │ NB, PB                             │
-                           ┌───────┴────────┐                          VSS
-        PD ───────────────►│ beta-multiplier│
-                           │ bias, start-up │
+                  │   FB ─►│  MIR ◄─ inject ├───────────►│ 1920/0.5  ├──┬──────────┬─── VOUT
+                  │        └───────▲────────┘     ┌──Cc──┤ PMOS      │  │          │
+                  │                │              │      └───────────┘  │          │
+                  │        ┌───────┴────────┐     └─────────────────────┤     300 pF cap_cmim
+                  └───────►│ Miller OpAmp   │                           │     + column load
+                      FB ─►│ + injector     │                       27 units
+                           └───────▲────────┘                       rhigh
+                                   │ NB, PB                             ├──── FB
+                           ┌───────┴────────┐                       25 units
+        PD ───────────────►│ beta-multiplier│                           │
+                           │ bias, start-up │                          VSS
                            └────────────────┘
 
 The blocks are these:
@@ -60,11 +53,8 @@ The blocks are these:
   NMOS diode across C_M limits the OpAmp's wind-up.
 - jial_bias: a self-biased beta multiplier in weak inversion with an rhigh resistor, its
   start-up, the mirrors to the tails, and the power-down switches with their inverter.
-- jial_pass: the sg13_hv PMOS pass device (1920 um by 0.5 um), the Miller capacitor and the
-  4/1 NMOS that discharges VOUT in power-down. The Miller capacitor is Cc_a (2.05 pF, one
-  cap_cmim from GATE to VOUT) and Cc_b (29.4 pF, four cap_cmim units from GATE to CB). A
-  10/0.5 PMOS switch ties CB to VOUT while CTL is low. A 6/0.5 replica of the pass device
-  (1/320) drives CTL through 150 kOhm of rhigh, so the switch opens at heavy load.
+- jial_pass: the sg13_hv PMOS pass device (1920 um by 0.5 um), Cc (29.4 pF, four cap_cmim
+  units from GATE to VOUT) and the 4/1 NMOS that discharges VOUT in power-down.
 - jial_divider: 52 rhigh units of 14 um by 24 um, 27 over 25, interdigitated.
 - jial_cout: the 300 pF cap_cmim output capacitor.
 

@@ -153,114 +153,6 @@ figure is 20.4 dB at tt and 19.8 dB at slow (the second attempt), and the row st
 A load-following bias still looks like the way to this row, but it needs an injector whose
 range scales with the tail without adding a common-mode path to GATE.
 
-Once the specification was built, one more load-following bias was tried, again in scratch
-runs of the psrr and loop benches on the schematic at tt. A second bias line NBL took 2 uA
-from the bias mirror plus the current of a 1/320 replica of the pass device (w=6u l=0.5u)
-and fed both the OTA tail and the injector tails, so that every current reaching MIR and
-GATE scales together, with l=1u units for headroom and the OTA pair widened to w=32u. The
-crossover at 5 mA rose to 816 kHz and the rejection at 100 kHz to 18.4 dB, but pm_low fell
-to -74 deg at 500 uA and -83 deg at 5 mA. Scaling alone cannot cancel the conductance,
-because the degenerated injector's differential current is set by its input voltage over
-RD and not by its tail. With the injector tails left on NB the figures were the same, and
-with RD shorted the injector's gain swamped the OTA (crossover 168 kHz at 5 mA, margins
-meaningless). Any bias that follows GATE puts such a conductance on GATE, so the route was
-left for one that carries no DC current: the load-switched Miller capacitor below.
-
-Load-switched Miller capacitor (plan)
--------------------------------------
-
-The supply rejection above the crossover needs loop gain there, about ten at 100 kHz and
-5 mA, because Cc holds GATE to VOUT and the pass device's gm (32.7 mS at 5 mA and tt) is far
-above the output's admittance at 100 kHz (188 uS at 300 pF). A gate that follows VIN helps
-only once the tracking error times gm falls below gds plus that admittance, under 1% at
-5 mA, so the crossover itself must rise at heavy load. At 50 uA it cannot, because the
-output pole lies near 300 kHz there.
-
-The crossover is f_u = beta gm_ota / (2 pi Cc). The three load-following OTA tails recorded
-above raised gm_ota and failed on the conductance that a GATE-dependent tail puts on GATE.
-Cc is lowered at heavy load instead. It splits into Cc_a, always from GATE to VOUT, and Cc_b,
-from GATE to a node CB that a PMOS switch ties to VOUT. A small replica of the pass device
-feeds a resistor, and its voltage CTL opens the switch once the load passes about 3.5 mA.
-A capacitor carries no DC current, so the control adds no conductance at GATE, and the core
-is not touched. Every new device sits in jial_pass, beside Cc.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 14 34 52
-
-   * - device
-     - size
-     - purpose
-   * - Cc_a
-     - cap_cmim 37 um by 37 um, 2.05 pF
-     - Miller capacitor at heavy load
-   * - Cc_b
-     - four cap_cmim 70 um by 70 um, 29.4 pF
-     - the present Cc, from GATE to CB
-   * - MSW
-     - sg13_hv_pmos w=10u l=0.5u, CB to VOUT, gate CTL, NWell on VIN
-     - about 1 kOhm while CTL sits near VSS
-   * - MREP
-     - sg13_hv_pmos w=6u l=0.5u, VIN to CTL, gate GATE
-     - 1/320 of the pass device
-   * - RCTL
-     - rhigh w=0.5u l=55u, CTL to VSS, 150 kOhm at tt
-     - CTL of 2.4 V at 5 mA, below 1.5 V at 3 mA
-
-Budgets from scratch runs on the schematic (``signoff sim ... --schematic``), with the
-switch's threshold near 3.2 mA at slow and 3.5 to 4.5 mA at fast:
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 20 20
-
-   * - figure
-     - slow
-     - tt
-     - fast
-   * - crossover at 5 mA, 400 pF
-     - 0.99 MHz
-     - 1.41 MHz
-     - 1.99 MHz
-   * - phase margin at 5 mA, 400 pF (45 deg row)
-     - 62.3 deg
-     - 57.2 deg
-     - 51.7 deg
-   * - least phase margin from 3 to 5 mA
-     - 61.3 deg
-     - 55.6 deg
-     - 50.1 deg
-   * - gain margin at 5 mA (10 dB row)
-     - 14.0 dB
-     - 12.3 dB
-     - 11.3 dB
-   * - PSRR at 100 kHz and 5 mA (20 dB stretch row)
-     - 20.1 dB
-     - 23.4 dB
-     - 26.7 dB
-   * - PSRR at 1 kHz and 5 mA
-     - 76.3 dB
-     - 77.0 dB
-     - 73.4 dB
-   * - load step 50 uA to 5 mA, undershoot and overshoot
-     - 176, 74 mV
-     - 192, 72 mV
-     - 210, 165 mV
-   * - VIN step of 0.3 V at 5 mA
-     - 48 mV
-     - 35 mV
-     - 135 mV
-
-At and below 3 mA the switch is on and the loop is the present one (crossover 75 kHz at slow,
-115 kHz at tt and 164 kHz at fast). The rejection at 50 uA is unchanged. The quiescent
-current is unchanged, because the replica draws 1/320 of the divider's current at no load,
-and 16 uA at 5 mA.
-
-Cases to work through: every corner with 50 uA, 500 uA, 3 to 4.5 mA and 5 mA, 0 and 100 pF;
-start-up with VREF present; PD high, PD falling, and the wake-up; dropout and the step out of
-it; the load step in both directions across the switch's threshold; CB's DC level while the
-switch is off, and the charge that Cc_b gives GATE when the switch closes again.
-
 Operating points on the extracted core
 --------------------------------------
 

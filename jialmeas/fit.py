@@ -250,33 +250,6 @@ def capacitance(f, current, f0: float, volts: float = 1.0) -> float:
     return value
 
 
-def switch_conductance(vsg, g) -> dict[str, float]:
-    """gsw, vsw and vswidth of g = gsw / (1 + exp((vsg - vsw) / vswidth)) from a falling sweep.
-
-    gsw is the conductance at the lowest VSG, vsw the VSG where g has halved and vswidth
-    follows from where it has fallen to a tenth.
-    """
-    vsg = np.asarray(vsg, dtype=float)
-    g = np.asarray(g, dtype=float)
-    _finite("switch", vsg, g)
-    if len(vsg) < 3 or len(vsg) != len(g) or np.any(np.diff(vsg) <= 0):
-        raise ValueError("switch: the sweep must rise in VSG")
-    on = float(g[0])
-    if not on > 0:
-        raise ValueError("switch: not conducting at the lowest VSG")
-    levels = []
-    for share in (0.5, 0.1):
-        below = np.nonzero(g < share * on)[0]
-        if len(below) == 0 or below[0] == 0:
-            raise ValueError(f"switch: never falls below {share:g} of its on conductance")
-        k = below[0]
-        levels.append(float(np.interp(share * on, [g[k], g[k - 1]], [vsg[k], vsg[k - 1]])))
-    half, tenth = levels
-    if not tenth > half:
-        raise ValueError("switch: the conductance does not fall with VSG")
-    return {"gsw": on, "vsw": half, "vswidth": (tenth - half) / math.log(9.0)}
-
-
 def divider(volts: float, current: float, tap: float) -> dict[str, float]:
     """rtop and rbot from the divider's current and tap voltage with `volts` across it."""
     _finite("divider", np.array([volts, current, tap]))

@@ -17,7 +17,6 @@ T_IBIAS = 60e-6             # s, startup bias current sample time
 T_VIN_STEP = 20e-6          # s, VIN step of the recovery bench
 T_STEP_UP = 10e-6           # s, load and supply steps of the loadstep and vinstep benches
 T_STEP_DOWN = 50e-6         # s, and their return
-T_DROP = 80e-6              # s, load drop of the loaddrop bench
 F_GM = 100e3                # Hz, error amplifier transconductance frequency
 GM_ZERO_RATIO = math.sqrt(2.0)  # |Gm| at the compound zero over |Gm(F_GM)|
 F_PSRR_LOW = 1e3            # Hz
@@ -486,23 +485,14 @@ def excursions_mv(t, v, start: float, stop: float) -> tuple[float, float]:
 
 def load_step_figures(t, vout, iload, up: float = T_STEP_UP,
                       down: float = T_STEP_DOWN) -> dict[str, float]:
-    """undershoot_mv after the load rises at `up`, overshoot_mv and release_dip_mv (its fall
-    below the level before that edge) after it falls at `down`, and the load current drawn
-    before each edge (iload_low_ua, iload_high_ma)."""
+    """undershoot_mv after the load rises at `up`, overshoot_mv after it falls at `down`, and the
+    load current drawn before each edge (iload_low_ua, iload_high_ma)."""
     t = np.asarray(t, dtype=float)
     undershoot, _ = excursions_mv(t, vout, up, down)
-    dip, overshoot = excursions_mv(t, vout, down, float(t[-1]))
-    return {"undershoot_mv": undershoot, "overshoot_mv": overshoot, "release_dip_mv": dip,
+    _, overshoot = excursions_mv(t, vout, down, float(t[-1]))
+    return {"undershoot_mv": undershoot, "overshoot_mv": overshoot,
             "iload_low_ua": float(np.interp(up, t, iload)) * 1e6,
             "iload_high_ma": float(np.interp(down, t, iload)) * 1e3}
-
-
-def load_drop_figures(t, vout, drop: float = T_DROP) -> dict[str, float]:
-    """settled_mv, vout less 2.496 V just before the load falls at `drop`, and kick_mv, the
-    largest move of vout from that level after it."""
-    t = np.asarray(t, dtype=float)
-    return {"settled_mv": (float(np.interp(drop, t, vout)) - VOUT_NOM) * 1e3,
-            "kick_mv": max(excursions_mv(t, vout, drop, float(t[-1])))}
 
 
 def supply_step_figures(t, vout, up: float = T_STEP_UP,

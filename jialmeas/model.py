@@ -28,7 +28,6 @@ WIRE_FB = 40e-15                              # F, at FB and at VREF
 STEP_SMALL = 10e-3                            # V, amplifier bound steps
 STEP_LARGE = 0.6
 PLATEAU = 50e-6                               # s
-SWITCH_PROBE = 10e-3                          # V, across the Cc switch in its sweep
 T_LOAD_STEP = 10e-6                           # s, start of the 1 us load edge
 WORKERS = 3
 
@@ -88,19 +87,8 @@ def _model_name(line: str) -> str:
     return words[-1].lower()
 
 
-def far_plate(cells) -> str | None:
-    """The net of jial_pass's Cc units that is no port (the switched part's plate), if any."""
-    _, ports, body = cells["jial_pass"]
-    known = {port.upper() for port in ports}
-    nets = {word for line in body if _model_name(line) == "cap_cmim" for word in line.split()[1:3]}
-    inner = sorted(net for net in nets if net.upper() not in known)
-    if len(inner) > 1:
-        raise SimulationError(f"jial_pass: Cc units reach more than one inner net {inner}")
-    return inner[0] if inner else None
-
-
 def split_pass(cells) -> str:
-    """jial_pass as jial_pass_device (no Cc) and jial_pass_cc (Cc alone), with Cc's inner plate as a port."""
+    """jial_pass as two cells of the same ports, jial_pass_device (no Cc) and jial_pass_cc (Cc alone)."""
     if "jial_pass" not in cells:
         raise SimulationError("the netlist holds no .subckt jial_pass")
     _, ports, body = cells["jial_pass"]
@@ -108,8 +96,6 @@ def split_pass(cells) -> str:
     devices = [line for line in body if _model_name(line) != "cap_cmim"]
     if not capacitors or not devices:
         raise SimulationError("jial_pass holds no Cc or no pass device")
-    plate = far_plate(cells)
-    ports = ports + ([plate] if plate else [])
     text = []
     for name, lines in (("jial_pass_device", devices), ("jial_pass_cc", capacitors)):
         text += [f".subckt {name} {' '.join(ports)}", *lines, ".ends"]
@@ -178,51 +164,31 @@ def _settle(vdd: float) -> list[str]:
 
 
 def blocks_deck(header, netlist, cells, vdd) -> str:
-    # In the pass device's own runs Cc's plate is left open, so that neither Cc switch
-    # carries current between VOUT and GATE.
-    plate = far_plate(cells)
     lines = _head("Jial model fit: pass device sweep, capacitors and divider", header, netlist)
     lines += [".include pass_split.spice", "",
               "* PASS DEVICE WITHOUT CC",
               "vsource vin 0 {vdd}", "vsg vin gp dc 0", f"vdrain dp 0 dc {VOUT_NOM}",
-              instance("xdevice", cells, "jial_pass_device", VOUT="dp", GATE="gp", **({plate: "df"} if plate else {})),
-              ""]
-    if plate:
-        # The plate sits midway between the two outputs, so the difference of the plate
-        # currents is the switch's alone and not that of anything else on the plate.
-        lines += ["* CC SWITCH, ITS PLATE BETWEEN TWO OUTPUTS",
-                  f"vplate sp 0 dc {VOUT_NOM + SWITCH_PROBE / 2:.6g}",
-                  f"vswlow sl 0 dc {VOUT_NOM}", "vplatelow sp spl 0",
-                  instance("xswitchlow", cells, "jial_pass_device", VOUT="sl", GATE="gp", **{plate: "spl"}),
-                  f"vswhigh sh 0 dc {VOUT_NOM + SWITCH_PROBE:.6g}", "vplatehigh sp sph 0",
-                  instance("xswitchhigh", cells, "jial_pass_device", VOUT="sh", GATE="gp", **{plate: "sph"}),
-                  ""]
-    lines += ["* CC, OUTPUT CAPACITOR AND DIVIDER",
-              "vcc cg 0 dc 0 ac 1",
-              instance("xcc", cells, "jial_pass_cc", VOUT="0", GATE="cg", **({plate: "cp"} if plate else {})),
-              *(["vccplate cp 0 dc 0"] if plate else []),
+              instance("xdevice", cells, "jial_pass_device", VOUT="dp", GATE="gp"), "",
+              "* CC, OUTPUT CAPACITOR AND DIVIDER",
+              "vcc cg 0 dc 0 ac 1", instance("xcc", cells, "jial_pass_cc", VOUT="0", GATE="cg"),
               "vcout co 0 dc 0 ac 1", instance("xcout", cells, "jial_cout", VOUT="co"),
               f"vdiv dt 0 dc {VOUT_NOM}", instance("xdivider", cells, "jial_divider", VOUT="dt", FB="ft"),
               "", ".control", "op",
               "let idiv = i(vdiv)", 'echo "divider_i = $&idiv"',
               "let vtap = v(ft)", 'echo "divider_tap = $&vtap"',
-              "ac dec 1 10k 100k",
-              "wrdata caps.txt i(vcc) i(vcout)" + (" i(vccplate)" if plate else ""),
-              f"dc vsg 0 {vdd} 2m",
-              "wrdata pass_dc.txt i(vdrain)" + (" i(vplatelow) i(vplatehigh)" if plate else ""),
+              "ac dec 1 10k 100k", "wrdata caps.txt i(vcc) i(vcout)",
+              f"dc vsg 0 {vdd} 2m", "wrdata pass_dc.txt i(vdrain)",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def pass_deck(header, netlist, cells, vsg) -> str:
-    plate = far_plate(cells)
     lines = _head("Jial model fit: pass device at the three loads", header, netlist)
     lines.append(".include pass_split.spice")
     for k, volts in enumerate(vsg):
         lines += ["", f"vsource{k} s{k} 0 {{vdd}}", f"vsg{k} s{k} g{k} dc {volts:.9g} ac 1",
                   f"vdrain{k} d{k} 0 dc {VOUT_NOM} ac 0",
-                  instance(f"xdevice{k}", cells, "jial_pass_device", VIN=f"s{k}", VOUT=f"d{k}", GATE=f"g{k}",
-                           **({plate: f"f{k}"} if plate else {}))]
+                  instance(f"xdevice{k}", cells, "jial_pass_device", VIN=f"s{k}", VOUT=f"d{k}", GATE=f"g{k}")]
     vectors = " ".join(f"i(vdrain{k}) i(vsg{k})" for k in range(len(vsg)))
     lines += ["", ".control", "op"]
     for k in range(len(vsg)):
@@ -336,21 +302,15 @@ def model_psrr_deck(header, params, iload, ccol, output) -> str:
 # FITTING
 
 def fit_blocks(folder: Path, blocks_log: str, pass_log: str, erramp_file: Path, bounds_file: Path,
-               vdd: float, temp: float, plate: bool) -> tuple[dict[str, float], dict[str, float]]:
-    """(model parameters, side figures) from the block runs in folder; plate if Cc has a switched part."""
+               vdd: float, temp: float) -> tuple[dict[str, float], dict[str, float]]:
+    """(model parameters, side figures) from the block runs in folder."""
     divider = fit.divider(VOUT_NOM, echoed(blocks_log, "divider_i"), echoed(blocks_log, "divider_tap"))
-    f, caps = m.read_complex(folder / "caps.txt", 3 if plate else 2)
-    cc = fit.capacitance(f, caps[0], 100e3)
-    cout = fit.capacitance(f, caps[1], 100e3)
-    switched = {"ccsw": 0.0, "gsw": 0.0, "vsw": 1.0, "vswidth": 0.05}
+    f, (icc, icout) = m.read_complex(folder / "caps.txt", 2)
+    cc = fit.capacitance(f, icc, 100e3)
+    cout = fit.capacitance(f, icout, 100e3)
 
-    vsg_sweep, sweeps = m.read_real(folder / "pass_dc.txt", 3 if plate else 1)
-    ids_sweep = sweeps[0]
+    vsg_sweep, (ids_sweep,) = m.read_real(folder / "pass_dc.txt", 1)
     vsg = fit.gate_vsg(vsg_sweep, ids_sweep, PASS_LOADS)
-    if plate:
-        switched = {"ccsw": fit.capacitance(f, -caps[2], 100e3),
-                    **fit.switch_conductance(vsg_sweep, (sweeps[1] - sweeps[2]) / SWITCH_PROBE)}
-        cc -= switched["ccsw"]
     f, gate_run = m.read_complex(folder / "pass_gate.txt", 2 * len(PASS_LOADS))
     _, drain_run = m.read_complex(folder / "pass_drain.txt", 2 * len(PASS_LOADS))
     low, high = int(np.argmin(f)), int(np.argmax(f))
@@ -396,7 +356,7 @@ def fit_blocks(folder: Path, blocks_log: str, pass_log: str, erramp_file: Path, 
         "gm": amplifier["gm"], "itail": bounds["itail"], "ro": output["ro"], "co": output["co"] + WIRE_GATE,
         "ratio": amplifier["ratio"], "fz": amplifier["fz"], "iinj": bounds["iinj"], "iq": iq,
         "kp": device["kp"], "vth": device["vth"], "n": device["n"], "lambda": device["lambda"],
-        "cgs": cgs_mean, "cgd": cgd_mean, "cc": cc, **switched, "cout": cout,
+        "cgs": cgs_mean, "cgd": cgd_mean, "cc": cc, "cout": cout,
         "rtop": divider["rtop"], "rbot": divider["rbot"], "cfb": WIRE_FB,
     }
     params = {key: float(value) for key, value in params.items()}
@@ -425,9 +385,8 @@ def transistor_fit(folder: Path, header: str, netlist: str, vdd: float, temp: fl
     cells.update(read_subckts(split))
 
     blocks_log = simulate(folder, "blocks", blocks_deck(header, netlist, cells, vdd))
-    plate = far_plate(cells) is not None
-    vsg_sweep, sweeps = m.read_real(folder / "pass_dc.txt", 3 if plate else 1)
-    vsg = fit.gate_vsg(vsg_sweep, sweeps[0], PASS_LOADS)
+    vsg_sweep, (ids_sweep,) = m.read_real(folder / "pass_dc.txt", 1)
+    vsg = fit.gate_vsg(vsg_sweep, ids_sweep, PASS_LOADS)
 
     decks = {"pass": pass_deck(header, netlist, cells, vsg),
              "erramp": erramp_deck(header, netlist, cells, vdd),
@@ -438,7 +397,7 @@ def transistor_fit(folder: Path, header: str, netlist: str, vdd: float, temp: fl
     logs = simulate_all(folder, decks)
 
     params, side = fit_blocks(folder, blocks_log, logs["pass"], folder / "erramp.txt",
-                              folder / "bounds.txt", vdd, temp, plate)
+                              folder / "bounds.txt", vdd, temp)
     crossover = {case: loop_ugf(folder / f"tian_{case[0]}_{case[1]}.txt") for case in loops}
     return params, side, crossover
 
@@ -468,14 +427,10 @@ def report_lines(model: dict, transistor: dict, undershoot: dict, params: dict[s
     error = fit.worst_error_pct([model[case][0] for case in cases], [transistor[case][0] for case in cases])
     lines = [f"ugf_err_pct = {format_number(error)}",
              f"undershoot_mv = {format_number(max(undershoot.values()))}"]
-    for case in cases:
-        weight = "light" if case[0] == LOOP_LOADS[0] else "heavy"
-        lines += [f"ugf_{weight}_hz = {format_number(model[case][0])}",
-                  f"ugf_{weight}_transistors_hz = {format_number(transistor[case][0])}"]
+    lines += [f"ugf_hz = {format_number(model[case][0])}" for case in cases]
+    lines += [f"ugf_transistors_hz = {format_number(transistor[case][0])}" for case in cases]
     lines += [f"gm_us = {format_number(params['gm'] * 1e6)}", f"fz_hz = {format_number(params['fz'])}",
-              f"cc_pf = {format_number(params['cc'] * 1e12)}",
-              f"ccsw_pf = {format_number(params.get('ccsw', 0.0) * 1e12)}",
-              f"itail_ua = {format_number(params['itail'] * 1e6)}",
+              f"cc_pf = {format_number(params['cc'] * 1e12)}", f"itail_ua = {format_number(params['itail'] * 1e6)}",
               f"iinj_ua = {format_number(params['iinj'] * 1e6)}"]
     return lines
 

@@ -79,12 +79,6 @@ def bench_loadstep(folder: Path) -> Figures:
     return m.load_step_figures(t, vout, iload)
 
 
-def bench_loaddrop(folder: Path) -> Figures:
-    """loaddrop.txt: v(vout) and the load current drawn from it against time."""
-    t, (vout, _) = m.read_real(folder / "loaddrop.txt", 2)
-    return m.load_drop_figures(t, vout)
-
-
 def bench_vinstep(folder: Path) -> Figures:
     """vinstep.txt: v(vout) and v(vin) against time."""
     t, (vout, _) = m.read_real(folder / "vinstep.txt", 2)
@@ -129,7 +123,6 @@ BENCHES = {
     "erramp": bench_erramp,
     "recovery": bench_recovery,
     "loadstep": bench_loadstep,
-    "loaddrop": bench_loaddrop,
     "vinstep": bench_vinstep,
     "wakeup": bench_wakeup,
     "pd": bench_pd,

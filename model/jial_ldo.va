@@ -7,7 +7,7 @@
 module jial_ldo(VIN, VSS, VREF, VOUT, PD, FBTOP);
 inout VIN, VSS, VREF, VOUT, PD, FBTOP;
 electrical VIN, VSS, VREF, VOUT, PD, FBTOP;
-electrical GATE, FB, OP, CB;
+electrical GATE, FB, OP;
 
 // COMPOUND AMPLIFIER
 parameter real gm = 46u from (0:inf);           // OTA transconductance, S
@@ -29,14 +29,7 @@ parameter real cgs = 1.5p from [0:inf);         // gate to source, bulk included
 parameter real cgd = 0.3p from [0:inf);         // gate to drain
 
 // MILLER CAPACITOR, OUTPUT AND DIVIDER
-// cc stays on GATE at every load. ccsw reaches VOUT through a switch that a replica of the
-// pass device opens at heavy load, with a conductance that falls with the pass device's VSG,
-// and a second switch shorts ccsw while the first is open.
 parameter real cc = 29p from [0:inf);
-parameter real ccsw = 0 from [0:inf);
-parameter real gsw = 1m from [0:inf);           // switch conductance while on
-parameter real vsw = 1.5 from (0:inf);          // pass device VSG where it has halved
-parameter real vswidth = 50m from (0:inf);
 parameter real cout = 300p from [0:inf);
 parameter real rtop = 65k from (0:inf);         // 27 rhigh units
 parameter real rbot = 60k from (0:inf);         // 25 rhigh units
@@ -46,7 +39,7 @@ parameter real cfb = 40f from [0:inf);          // wire load at FB
 parameter real rpull = 10k from (0:inf);        // GATE to VIN while PD is high
 parameter real rdischarge = 10k from (0:inf);   // VOUT to VSS while PD is high
 
-real on, vid, vlinear, vswing, ut, qf, qr, ids, gswitch;
+real on, vid, vlinear, vswing, ut, qf, qr, ids;
 
 analog begin
     // The model does not include the bias restart time after PD falls.
@@ -92,10 +85,6 @@ analog begin
 
     // MILLER CAPACITOR AND OUTPUT
     I(GATE, VOUT) <+ cc * ddt(V(GATE, VOUT));
-    gswitch = gsw / (1.0 + limexp((V(VIN, GATE) - vsw) / vswidth));
-    I(GATE, CB) <+ ccsw * ddt(V(GATE, CB));
-    I(CB, VOUT) <+ (gswitch + 1e-12) * V(CB, VOUT);
-    I(CB, GATE) <+ (gsw - gswitch + 1e-12) * V(CB, GATE);
     I(VOUT, VSS) <+ cout * ddt(V(VOUT, VSS));
 
     // DIVIDER

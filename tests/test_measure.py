@@ -717,8 +717,7 @@ def bump(t, start, height, tau=2e-6):
 
 def load_step_wave(t):
     """2.5 V, a 240 mV dip after the load rises at 10 us with a 30 mV bump after it, and a
-    280 mV rise after the load falls at 50 us with a 50 mV dip after it, which the rise's tail
-    leaves 45.31 mV below 2.5 V."""
+    280 mV rise after the load falls at 50 us with a 50 mV dip after it."""
     up, down = m.T_STEP_UP, m.T_STEP_DOWN
     return (2.5 + bump(t, up, -0.24) + bump(t, up + 12e-6, 0.03)
             + bump(t, down, 0.28) + bump(t, down + 12e-6, -0.05))
@@ -733,30 +732,11 @@ def supply_step_wave(t, after_up, after_down):
     return 2.5 + bump(t, m.T_STEP_UP, after_up) + bump(t, m.T_STEP_DOWN, after_down)
 
 
-def load_drop_wave(t):
-    """2 mV above 2.496 V, with a wake-up dip well before the drop, then a 210 mV rise and a
-    60 mV dip after the load falls."""
-    return (m.VOUT_NOM + 0.002 + bump(t, 25e-6, -0.3) + bump(t, m.T_DROP, 0.21)
-            + bump(t, m.T_DROP + 12e-6, -0.06))
-
-
-def test_load_drop_figures():
-    t = np.linspace(0, 160e-6, 32001)
-    figures = m.load_drop_figures(t, load_drop_wave(t))
-    assert figures["settled_mv"] == pytest.approx(2.0, abs=1e-3)
-    assert figures["kick_mv"] == pytest.approx(210.0, abs=0.05)
-    dip_first = load_drop_wave(t) - 2 * bump(t, m.T_DROP, 0.21)
-    assert m.load_drop_figures(t, dip_first)["kick_mv"] == pytest.approx(210.0, abs=0.05)
-    with pytest.raises(ValueError):
-        m.load_drop_figures(t[t < 70e-6], load_drop_wave(t[t < 70e-6]))
-
-
 def test_load_step_figures():
     t = np.linspace(0, 90e-6, 18001)
     figures = m.load_step_figures(t, load_step_wave(t), load_current(t))
     assert figures["undershoot_mv"] == pytest.approx(240.0, abs=0.05)
     assert figures["overshoot_mv"] == pytest.approx(280.0, abs=0.05)
-    assert figures["release_dip_mv"] == pytest.approx(45.31, abs=0.05)
     assert figures["iload_low_ua"] == pytest.approx(50.0)
     assert figures["iload_high_ma"] == pytest.approx(5.0)
 
@@ -949,12 +929,8 @@ def write_bench(folder: Path, bench: str) -> dict[str, float]:
     if bench == "loadstep":
         t = np.linspace(0, 90e-6, 9001)
         write_real(folder / "loadstep.txt", t, load_step_wave(t), load_current(t))
-        return {"undershoot_mv": 240.0, "overshoot_mv": 280.0, "release_dip_mv": 45.31,
+        return {"undershoot_mv": 240.0, "overshoot_mv": 280.0,
                 "iload_low_ua": 50.0, "iload_high_ma": 5.0}
-    if bench == "loaddrop":
-        t = np.linspace(0, 160e-6, 16001)
-        write_real(folder / "loaddrop.txt", t, load_drop_wave(t), 0 * t)
-        return {"settled_mv": 2.0, "kick_mv": 210.0}
     if bench == "vinstep":
         t = np.linspace(0, 90e-6, 9001)
         write_real(folder / "vinstep.txt", t, supply_step_wave(t, 0.21, -0.25), 3.0 + 0 * t)

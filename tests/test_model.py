@@ -291,43 +291,6 @@ def test_split_pass_separates_cc():
         model.split_pass(model.read_subckts(NETLIST.replace("cap_cmim", "cap_other")))
 
 
-SWITCHED = NETLIST.replace("XCC2 GATE VOUT", "XCC2 GATE CB").replace(
-    "XMPD GATE PD VIN VIN sg13_hv_pmos w=1u l=0.5u",
-    "XMPD GATE PD VIN VIN sg13_hv_pmos w=1u l=0.5u\nXMSW CB CTL VOUT VIN sg13_hv_pmos w=10u l=0.5u")
-
-
-def test_split_pass_gives_the_switched_plate_a_port():
-    cells = model.read_subckts(SWITCHED)
-    assert model.far_plate(cells) == "CB"
-    assert model.far_plate(model.read_subckts(NETLIST)) is None
-    split = model.read_subckts(model.split_pass(cells))
-    for name in ("jial_pass_device", "jial_pass_cc"):
-        assert split[name][1] == ["VIN", "VOUT", "GATE", "PD", "VSS", "CB"]
-    assert [line.split()[0] for line in split["jial_pass_device"][2]] == ["XMP", "XMPD", "XMSW"]
-    with pytest.raises(model.SimulationError):
-        model.far_plate(model.read_subckts(SWITCHED.replace("XCC1 GATE VOUT", "XCC1 GATE CX")))
-
-
-def test_switch_conductance_of_a_known_sigmoid():
-    vsg = np.linspace(0.3, 2.0, 400)
-    g = 1e-3 / (1 + np.exp((vsg - 1.2) / 0.04))
-    found = fit.switch_conductance(vsg, g)
-    assert found["gsw"] == pytest.approx(1e-3, rel=1e-3)
-    assert found["vsw"] == pytest.approx(1.2, abs=2e-3)
-    assert found["vswidth"] == pytest.approx(0.04, rel=0.03)
-
-
-@pytest.mark.parametrize("damage", ["rising", "never off", "off at start", "falling sweep"])
-def test_switch_conductance_rejects_bad_sweeps(damage):
-    vsg = np.linspace(0.3, 2.0, 50)
-    g = 1e-3 / (1 + np.exp((vsg - 1.2) / 0.04))
-    g = {"rising": g[::-1], "never off": g + 1e-3, "off at start": g * 0}.get(damage, g)
-    if damage == "falling sweep":
-        vsg = vsg[::-1]
-    with pytest.raises(ValueError):
-        fit.switch_conductance(vsg, g)
-
-
 @pytest.mark.parametrize("text, code", [("Error: unknown subckt\n", 0), ("done\n", 1),
                                         ("doAnalyses: TRAN:  Timestep too small\n", 0),
                                         ("Warning from checkvalid: vector x is not available\n", 0)])
@@ -375,17 +338,6 @@ def test_compiled_model_crossover_follows_gm_over_cc(tmp_path, header):
         expected = beta * params["gm"] / (2 * math.pi * (params["cc"] + params["cgd"]))
         assert ugf == pytest.approx(expected, rel=0.1)
         assert pm > 30
-
-
-def test_compiled_model_switch_leaves_cc_alone_at_heavy_load(tmp_path, header):
-    # the switched part counts at 50 uA (VSG near 0.58 V) and not at 5 mA (VSG near 1.02 V)
-    split = TYPICAL | {"cc": 3e-12, "ccsw": 26e-12, "gsw": 1e-3, "vsw": 0.8, "vswidth": 0.02}
-    beta = TYPICAL["rbot"] / (TYPICAL["rtop"] + TYPICAL["rbot"])
-    for iload, capacitance in (("50u", 29e-12), ("5m", 3e-12)):
-        run_model(tmp_path, model.model_loop_deck(header, split, iload, "0", "tian.txt"))
-        ugf, _ = model.loop_ugf(tmp_path / "tian.txt")
-        expected = beta * TYPICAL["gm"] / (2 * math.pi * (capacitance + TYPICAL["cgd"]))
-        assert ugf == pytest.approx(expected, rel=0.15)
 
 
 def test_compiled_model_regulates_and_powers_down(tmp_path, header):
