@@ -517,9 +517,20 @@ ramp with VIN, which kept the start-up peak at 130 mV in the first form of the s
 Both overshoot rows are own stretch rows and stand in the pending list with their best
 figures. A dead-zone boost that pulls GATE up once FB is 20 to 40 mV above VREF was tried. It
 lowered the tt peak by about 250 mV in scratch runs on the schematic, but it left about
-200 mV and added a high-gain path, so it is not in this build. Three attempts at a load-following OTA bias
-reached 20.4 dB at 100 kHz at tt and 19.8 dB at slow, and each broke another row. The design
-notes give these attempts in full.
+200 mV and added a high-gain path, so it is not in this build. Three attempts at a
+load-following OTA bias reached 20.4 dB at 100 kHz at tt and 19.8 dB at slow, and each broke
+another row.
+
+A second round tried one more load-following bias and a load-switched Miller capacitor, which
+leaves 2 pF of Cc in place above about 3 mA so that the crossover rises to 1 to 2 MHz at
+5 mA. In a whole run on the extracted core (commit f0e0ffd) the switched capacitor met the
+100 kHz row at every corner (20.08 dB at slow, 23.31 dB at tt, 26.74 dB at fast) and cut the
+load step to 175 to 210 mV down and 70 to 216 mV up and the 0.3 V supply step at 5 mA to 36
+to 135 mV. It is not in this build. Closing the switch at 3.0 V puts 0.3 to 0.4 V of charge
+onto GATE, so a falling load dips the output by up to 292.5 mV at slow, and near the switch's
+threshold the reduced circuit of the design review holds a limit cycle of about 370 mV. The
+threshold also spreads from 2 mA to beyond 5 mA over the corners, which the model cannot
+follow. The design notes give these attempts in full, and the design review its findings.
 
 Changes from the published design
 ---------------------------------

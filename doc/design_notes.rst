@@ -153,6 +153,55 @@ figure is 20.4 dB at tt and 19.8 dB at slow (the second attempt), and the row st
 A load-following bias still looks like the way to this row, but it needs an injector whose
 range scales with the tail without adding a common-mode path to GATE.
 
+Supply rejection at 100 kHz, second round
+-----------------------------------------
+
+Once the specification was built, three more attempts were made. Each started from scratch
+runs of one bench at one corner on the schematic (``signoff sim ... --schematic``), and the
+third was run through the whole ``signoff run signoff/jial.toml`` on the extracted core.
+
+- A load-following bias that scales every current reaching MIR and GATE together. A second
+  bias line took 2 uA from the bias mirror plus the current of a 1/320 replica of the pass
+  device (w=6u l=0.5u) and fed the OTA tail and the injector tails alike, with l=1u units for
+  headroom and the OTA pair widened to w=32u. At tt the crossover at 5 mA rose to 816 kHz and
+  the rejection at 100 kHz to 18.4 dB, but pm_low fell to -74 deg at 500 uA and -83 deg at
+  5 mA. Scaling cannot cancel the conductance that the tail puts on GATE, because the
+  degenerated injector's differential current is set by its input over RD and not by its
+  tail. With the injector tails left on NB the figures were the same. With RD shorted the
+  injector swamped the OTA (crossover 168 kHz at 5 mA).
+- A load-switched Miller capacitor. Cc was split into Cc_a (2.05 pF, 37 um by 37 um) from
+  GATE to VOUT and Cc_b (the four 29.4 pF units) from GATE to a plate CB, which a PMOS switch
+  MSW (w=10u l=0.5u) tied to VOUT. A 1/320 replica of the pass device fed rhigh (w=0.5u
+  l=55u) at the switch's gate, so MSW opened at heavy load. A capacitor carries no DC
+  current, so the control put no conductance on GATE, and every device sat in jial_pass.
+  In scratch runs the crossover at 5 mA rose to 0.99, 1.41 and 1.99 MHz at slow, tt and
+  fast, with 51.7 deg of margin and 11.3 dB of gain margin at fast, and the rejection at
+  100 kHz reached 20.1, 23.4 and 26.7 dB. The load step improved to 174 to 210 mV down and
+  68 to 165 mV up. But CB floated while MSW was open and kept the charge that Cc_b had when
+  it opened. When MSW closed on a falling load, Cc_b put the difference onto GATE. A load
+  drop 60 us after waking into 5 mA moved VOUT by 1.41 to 1.62 V at tt, and the dip after a
+  50 uA to 5 mA step fell back was 196 to 205 mV. A 2 MOhm bleed from CB to VOUT still left
+  0.93 to 0.99 V and cut the rejection at slow to 19.96 dB.
+- The same, with a second PMOS MSH (w=10u l=0.5u) that shorted CB to GATE while MSW was
+  open, driven through an inverter from the switch's gate. Cc_b then held no charge from an
+  earlier load, and at tt the load drop after waking fell to 211 to 216 mV (present circuit
+  271 to 276 mV). The whole run on the extracted core gave 20.08, 23.31 and 26.74 dB at
+  100 kHz and 5 mA at slow, tt and fast, 175 to 210 mV of undershoot and 70 to 216 mV of
+  overshoot for the load step, and 36 to 135 mV for the 0.3 V supply step at 5 mA. It failed
+  three rows. The dip after the load fell back reached 292.5 mV at slow, because at 3.0 V
+  Cc_b closes onto GATE with 0.3 to 0.4 V across it. The model's crossover error reached
+  98.9% at fast, where the switch's threshold sits at the edge of 5 mA and the fitted
+  threshold does not. The model's undershoot at slow rose to 364 mV. The review of this
+  plan also showed a limit cycle of about 370 mV peak to peak near the threshold at 3.0 V
+  (doc/design_review.rst, M1) and a threshold that spreads from 2.0 mA to above 5 mA over
+  the corners (M2).
+
+None of the three is kept. The best figure for the 100 kHz row is 20.08 dB at slow, from the
+third attempt. A switched Miller capacitor would need a threshold set by comparing the
+replica's current with a bias current, hysteresis wider than the recovery's excursion, and a
+closing that spreads Cc_b's charge over tens of microseconds, each proved by benches at
+3.0 V that step, ramp, wake and leave dropout into the threshold load.
+
 Operating points on the extracted core
 --------------------------------------
 

@@ -437,3 +437,123 @@ and fast, its overshoot, a supply step inside the operating range, or the quiesc
 away from tt. Those benches and rows are now in signoff/jial.toml (``loadstep``,
 ``vinstep``, ``iq_corners``, ``psrr_1m``, ``psrr_1k_light``); their figures are in the
 datasheet, and the stretch rows they miss are in signoff/pending.
+
+Review of the load-switched Miller capacitor
+--------------------------------------------
+
+The plan to split Cc and open its larger part at heavy load (design notes, supply rejection at
+100 kHz, second round) was reviewed twice, each time by a reviewer given the specification,
+the plan and the pass cell's netlist before and after. The first reviewer's copy of the plan
+was empty, because the section was cut from the notes at the wrong heading, so that review
+worked from the two netlists and the stated figures of the present design (K1 to K7). The
+second reviewer was given the plan in full, with the switch that shorts Cc_b added in answer
+to K2 (M1 to M7). Both ran reduced circuits of their own: the kit's devices for the pass
+cell, an ideal transconductor for the OTA and a bounded integrator for the OpAmp. The change
+is not kept, so no row of signoff/jial.toml covers these findings. The last column names
+the run that showed each fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 25 22
+
+   * - id
+     - severity
+     - failing case
+     - fix or reason for none
+     - test or run
+   * - K1
+     - high
+     - The plan given to the first reviewer was empty.
+     - The second review was given the plan in full.
+     - The second review (M1 to M7).
+   * - K2
+     - high
+     - CB floats while MSW is open. Waking into 5 mA and then dropping to 50 uA lets Cc_b lift
+       GATE to its clamp, and VOUT falls 380 to 1406 mV over the corners (reduced circuit).
+     - MSH, which shorts CB to GATE while MSW is open.
+     - Scratch load-drop runs at tt: 1407 to 1623 mV without MSH, 211 to 216 mV with it.
+   * - K3
+     - medium
+     - A load drop 24 us after VIN leaves dropout: CB is clamped by MSW's drain junction at
+       VIN plus 0.4 V and loses charge, and VOUT overshoots 502 mV at tt and slow.
+     - As K2.
+     - Scratch load-drop run at tt with MSH: 256 to 265 mV.
+   * - K4
+     - medium
+     - With MSW open, the drain junction's leakage lets CB drift up to 0.33 V above VOUT
+       within about 10 ms at 85 C, and the next load drop overshoots 484 to 487 mV.
+     - As K2, since MSH holds CB at GATE.
+     - Not rerun with MSH.
+   * - K5
+     - medium
+     - The threshold set by the replica's current times rhigh against MSW's threshold voltage
+       spreads from 1.8 mA to 4.7 mA over the crossings.
+     - A threshold from a current comparison. Not built.
+     - Whole run R of the third attempt: the model's crossover error of 98.9% at fast.
+   * - K6
+     - low
+     - A short heavy pulse: MSW opens during the undershoot and CB keeps that error, so VOUT
+       dips 141 to 212 mV when the pulse ends.
+     - As K2.
+     - Whole run R of the third attempt: the dip reaches 292.5 mV at slow (M1).
+   * - K7
+     - low
+     - A 0.3 V supply step at the threshold load moves VOUT 10 mV more than the present
+       circuit's worst.
+     - None needed.
+     - Not rerun.
+   * - M1
+     - high
+     - At 3.0 V Cc_b closes onto GATE with 0.28 to 0.38 V across it. After a fall from 5 mA to
+       a load just below the threshold, VOUT dips 197 to 339 mV, and at slow with 1.9 mA it
+       swings between 2.171 and 2.539 V with a period near 10 us for as long as the load
+       stays. At ff, 85 C and 3.0 V it keeps swinging at 5 mA after leaving dropout.
+     - Hysteresis wider than the recovery's excursion and a closing spread over tens of
+       microseconds. Not built.
+     - Whole run R of the third attempt: release dip 292.5 mV at slow against the 150 mV own
+       row.
+   * - M2
+     - high
+     - RCTL is 178 kOhm at tt, not 150 kOhm, and MSW passes 1 MOhm at 2.07 mA at slow,
+       2.9 mA at tt and 4.98 mA at fast. At ff, 85 C and 3.0 V it is still 256 kOhm at
+       4.93 mA. The crossover is already 1.26 MHz at 3 mA at tt.
+     - As K5.
+     - Whole run R of the third attempt: crossover 1.43 MHz at 3 mA at tt.
+   * - M3
+     - medium
+     - The dip after a falling load depends on the corner, 150 to 298 mV over slow, fast and
+       ff at -20 C with 3.0 V, against the 24 to 25 mV quoted at tt.
+     - As M1.
+     - Whole run R of the third attempt.
+   * - M4
+     - medium
+     - Below 3.0 V the inverter's trip falls with VIN while MSW's off point does not, so both
+       switches conduct and carry up to 3.6 uA from VOUT to GATE at 2.6 V. VOUT falls to
+       2.402 V at fast and 4.07 mA.
+     - Set the inverter's trip above MSW's off point at the lowest regulating VIN. Not
+       built.
+     - Reduced circuit only.
+   * - M5
+     - medium
+     - At 85 C with bcs, CTLB stays above 2.87 V up to 5 mA, so MSH never closes, and at tt
+       from 2.9 to 3.85 mA neither switch conducts.
+     - As M4.
+     - Reduced circuit only.
+   * - M6
+     - low
+     - The start-up overshoot at slow rises from 44 to 264 mV to 465 to 504 mV in the reduced
+       circuit, which has no bias start-up.
+     - None taken, as the change is not kept.
+     - Whole run R of the third attempt: startup_overshoot 228 to 433 mV, against 59 to
+       429 mV for the present circuit.
+   * - M7
+     - low
+     - The model's crossover jumps about twelvefold between 2 and 5 mA, so the 20% match is
+       ill defined where the switch's state is uncertain.
+     - As K5.
+     - Whole run R of the third attempt: model_ugf 98.9% at fast.
+
+R is ``signoff run signoff/jial.toml`` at commit f0e0ffd, on the extracted core. The
+crossover rows of the model stay as they were: they were to be split into one at 50 uA and
+one at 5 mA, since the switched Cc moved the crossover at 5 mA, and with the change not kept
+the single crossover budget near 100 kHz holds at every load again.

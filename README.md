@@ -116,6 +116,10 @@ it by up to 245 mV. A load step of 50 uA to 5 mA and back in 1 us, drawn through
 mirror as a column would draw it, moves VOUT by up to 260 mV down and 279 mV up, inside the
 300 mV of the own binding rows and outside the 150 mV stretch rows. `doc/design_notes.rst`
 gives the cause and what was tried, and `doc/design_review.rst` the review findings and their tests.
+The closest attempt, a Miller capacitor whose larger part a switch takes out above about 3 mA,
+met the 100 kHz row at every corner in a whole run on the extracted core (20.08 dB at slow,
+commit f0e0ffd), but it is not in this build: closing its switch at 3.0 V dips the output by
+up to 292.5 mV, and the design review's reduced circuit holds a limit cycle near its threshold.
 
 `make crossings` runs the short benches on the extracted core at eleven process, supply,
 temperature and resistor crossings outside the signed-off corners and writes every figure to
