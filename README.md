@@ -123,11 +123,10 @@ up to 292.5 mV, and the design review's reduced circuit holds a limit cycle near
 
 `make crossings` runs the short benches on the extracted core at eleven process, supply,
 temperature and resistor crossings outside the signed-off corners and writes every figure to
-`doc/crossings.csv` (704 figures, none missing, written at commit 4ae6bec: its `opamp_tail`
-entries are the tail's VDS alone, as that row was then judged, and the load-step and
-supply-step benches are not among its benches). Of its rows, only three stretch rows
-miss there: PSRR at 100 kHz 2.4 to 4.9 dB, the start-up overshoot up to 470 mV and the
-step's peak up to 479 mV. The benches take their operating point from a 1 ms transient,
+`doc/crossings.csv` (748 figures, none missing). Only stretch rows miss there: PSRR at
+100 kHz 2.4 to 4.9 dB and at 1 MHz -0.24 to -0.11 dB, the start-up overshoot up to 470 mV and
+the step's peak up to 479 mV. The compound-zero rows are judged only at the corner each
+names. The benches take their operating point from a 1 ms transient,
 because Newton does not converge on the extracted core at VIN 3.0 V; the sign-off command
 notes this for each bench, and the design notes give the check against Newton's solution.
 
