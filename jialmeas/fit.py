@@ -273,18 +273,3 @@ def worst_error_pct(model, reference) -> float:
     return float(np.max(np.abs(model - reference) / reference) * 100.0)
 
 
-def undershoot_mv(t, v, t_step: float) -> float:
-    """Output before t_step less its least value after it, in mV."""
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    _finite("undershoot", t, v)
-    before = t <= t_step
-    after = t >= t_step
-    if before.sum() < 2 or after.sum() < 2:
-        raise ValueError("undershoot: the run does not span the step")
-    return float((v[before][-1] - np.min(v[after])) * 1e3)
-
-
-def overshoot_mv(t, v, t_step: float) -> float:
-    """Greatest output after t_step less its value before it, in mV."""
-    return undershoot_mv(t, -np.asarray(v, dtype=float), t_step)

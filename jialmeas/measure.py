@@ -476,6 +476,8 @@ def excursions_mv(t, v, start: float, stop: float) -> tuple[float, float]:
     """(fall, rise) in mV: how far v goes below and above its value at `start` up to `stop`."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("the run's time and values differ in length or are not finite")
     if not t[0] < start < stop <= t[-1]:
         raise ValueError(f"the run ({t[0]:g} to {t[-1]:g} s) does not span {start:g} to {stop:g} s")
     window = (t >= start) & (t <= stop)

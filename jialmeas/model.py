@@ -415,7 +415,7 @@ def model_runs(folder: Path, header: str, params: dict[str, float], loops: list[
     undershoot = {}
     for ccol in steps:
         t, (vout,) = m.read_real(folder / f"model_step_{ccol}.txt", 1)
-        undershoot[ccol] = fit.undershoot_mv(t, vout, T_LOAD_STEP)
+        undershoot[ccol], _ = m.excursions_mv(t, vout, T_LOAD_STEP, float(t[-1]))
     return crossover, undershoot
 
 

@@ -10,7 +10,6 @@ from pathlib import Path
 
 import numpy as np
 
-from jialmeas import fit
 from jialmeas import measure as m
 from jialmeas import model as bench
 
@@ -81,8 +80,8 @@ def step_figures(path: Path) -> dict[str, float | None]:
     t, (vout,) = m.read_real(path, 1)
     rising = t < T_STEP_BACK
     settle = m.settle_time(t[rising], vout[rising], start=bench.T_LOAD_STEP)
-    return {"undershoot_mv": fit.undershoot_mv(t, vout, bench.T_LOAD_STEP),
-            "overshoot_mv": fit.overshoot_mv(t, vout, T_STEP_BACK),
+    return {"undershoot_mv": m.excursions_mv(t, vout, bench.T_LOAD_STEP, float(t[-1]))[0],
+            "overshoot_mv": m.excursions_mv(t, vout, T_STEP_BACK, float(t[-1]))[1],
             "settle_us": None if settle is None else settle * 1e6}
 
 

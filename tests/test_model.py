@@ -225,12 +225,14 @@ def step_wave(dip, peak):
 @pytest.mark.parametrize("dip, peak", [(0.3, 0.2), (0.15, 0.4)])
 def test_undershoot_and_overshoot_of_a_known_step(dip, peak):
     t, v = step_wave(dip, peak)
-    assert fit.undershoot_mv(t, v, 10e-6) == pytest.approx(dip * 1e3, rel=1e-6)
-    assert fit.overshoot_mv(t, v, 50e-6) == pytest.approx(peak * 1e3, rel=1e-6)
+    assert m.excursions_mv(t, v, 10e-6, t[-1])[0] == pytest.approx(dip * 1e3, rel=1e-6)
+    assert m.excursions_mv(t, v, 50e-6, t[-1])[1] == pytest.approx(peak * 1e3, rel=1e-6)
     with pytest.raises(ValueError):
-        fit.undershoot_mv(t, v, 200e-6)
+        m.excursions_mv(t, v, 200e-6, 300e-6)
     with pytest.raises(ValueError):
-        fit.undershoot_mv(t[:1], v[:1], 0.0)
+        m.excursions_mv(t[:1], v[:1], 0.0, 0.0)
+    with pytest.raises(ValueError):
+        m.excursions_mv(t, np.where(t > 20e-6, np.nan, v), 10e-6, t[-1])
 
 
 PARAMS = {"gm": 46e-6, "fz": 14e3, "cc": 29e-12, "itail": 10e-6, "iinj": 2e-6}
@@ -360,7 +362,7 @@ def test_compiled_model_regulates_and_powers_down(tmp_path, header):
 def test_compiled_model_load_step_dips_and_recovers(tmp_path, header):
     run_model(tmp_path, model.model_step_deck(header, TYPICAL, "0", "step.txt"))
     t, (vout,) = m.read_real(tmp_path / "step.txt", 1)
-    assert 50 < fit.undershoot_mv(t, vout, model.T_LOAD_STEP) < 1000
+    assert 50 < m.excursions_mv(t, vout, model.T_LOAD_STEP, t[-1])[0] < 1000
     assert vout[np.searchsorted(t, 9e-6)] == pytest.approx(2.496, abs=1e-4)
     assert vout[np.searchsorted(t, 45e-6)] == pytest.approx(2.496, rel=0.01)
-    assert fit.overshoot_mv(t, vout, 50e-6) > 50
+    assert m.excursions_mv(t, vout, 50e-6, t[-1])[1] > 50
