@@ -14,4 +14,7 @@
 .nodeset v(xcore.xerramp.xopamp.x)=1.154 v(xcore.xerramp.xopamp.x1)=0.180 v(xcore.xerramp.xopamp.x2)=0.076
 .nodeset v(xcore.xerramp.xopamp.y)=1.153 v(xcore.xerramp.xopamp.y1)=0.180 v(xcore.xerramp.xopamp.y2)=0.076
 .nodeset v(xcore.xerramp.xopamp.out)=1.218 v(xcore.xerramp.xopamp.o1)=0.180 v(xcore.xerramp.xopamp.o2)=0.076
+.nodeset v(xcore.xerramp.xopamp.x3)=0.180 v(xcore.xerramp.xopamp.x4)=0.076
+.nodeset v(xcore.xerramp.xopamp.y3)=0.180 v(xcore.xerramp.xopamp.y4)=0.076
+.nodeset v(xcore.xerramp.xopamp.o3)=0.180 v(xcore.xerramp.xopamp.o4)=0.076
 .nodeset v(xcore.xerramp.xopamp.sa)=0.489 v(xcore.xerramp.xopamp.sb)=0.477

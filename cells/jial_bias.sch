@@ -431,3 +431,42 @@ C {lab_pin.sym} 1920 -310 0 0 {name=l35 lab=VIN}
 C {lab_pin.sym} 1920 -210 0 0 {name=l36 lab=PB}
 C {lab_pin.sym} 1840 -260 0 0 {name=l37 lab=PDN}
 C {lab_pin.sym} 1960 -260 2 0 {name=l38 lab=VIN}
+T {end fingers of the MP1/MP2 row,
+gated off} 240 540 0 0 0.2 0.2 {}
+T {row ends and the MN1 borders
+on VSS, gated off} 540 540 0 0 0.2 0.2 {}
+T {MN1 borders on NREF,
+gated off} 840 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 560 0 0 {name=MDP
+w=8u
+l=2u
+ng=2
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 220 530 0 0 {name=l50 lab=VIN}
+C {lab_pin.sym} 180 560 0 0 {name=l51 lab=VIN}
+C {lab_pin.sym} 220 590 0 0 {name=l52 lab=NREF}
+C {lab_pin.sym} 220 560 2 0 {name=l53 lab=VIN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 560 0 0 {name=MDN1
+w=120u
+l=2u
+ng=6
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 520 530 0 0 {name=l54 lab=NR}
+C {lab_pin.sym} 480 560 0 0 {name=l55 lab=VSS}
+C {lab_pin.sym} 520 590 0 0 {name=l56 lab=VSS}
+C {lab_pin.sym} 520 560 2 0 {name=l57 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 560 0 0 {name=MDN2
+w=40u
+l=2u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 820 530 0 0 {name=l58 lab=NREF}
+C {lab_pin.sym} 780 560 0 0 {name=l59 lab=VSS}
+C {lab_pin.sym} 820 590 0 0 {name=l60 lab=NR}
+C {lab_pin.sym} 820 560 2 0 {name=l61 lab=VSS}

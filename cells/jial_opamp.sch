@@ -10,8 +10,9 @@ gm/ID 6.7 at tt, 4.6 to 9.1 over corners} 60 -385 0 1 0.2 0.2 {}
 T {matched to M1, FB on the
 output side for the loop sign} 470 -385 0 0 0.2 0.2 {}
 T {4 uA, two PB units} 370 -540 0 0 0.2 0.2 {}
-T {three in series act as l=30u,
-low gm/ID keeps the load offset small} 20 -110 0 1 0.2 0.2 {}
+T {three in series act as l=30u, twice over
+in parallel (M3D-F), low gm/ID keeps
+the load offset small} 20 -110 0 1 0.2 0.2 {}
 T {matched to M3} 510 -110 0 0 0.2 0.2 {}
 T {copy of M3 at the same current,
 so no systematic offset} 940 -110 0 0 0.2 0.2 {}
@@ -177,42 +178,42 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 140 -160 0 1 {name=M3A
-w=4u
+w=2u
 l=10u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 140 -60 0 1 {name=M3B
-w=4u
+w=2u
 l=10u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 140 40 0 1 {name=M3C
-w=4u
+w=2u
 l=10u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 -160 0 0 {name=M4A
-w=4u
+w=2u
 l=10u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 -60 0 0 {name=M4B
-w=4u
+w=2u
 l=10u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 40 0 0 {name=M4C
-w=4u
+w=2u
 l=10u
 ng=1
 m=1
@@ -226,21 +227,21 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 820 -160 0 0 {name=M6A
-w=4u
+w=2u
 l=10u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 820 -60 0 0 {name=M6B
-w=4u
+w=2u
 l=10u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 820 40 0 0 {name=M6C
-w=4u
+w=2u
 l=10u
 ng=1
 m=1
@@ -261,14 +262,14 @@ spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1140 -230 0 0 {name=M8
 w=10u
 l=1u
-ng=1
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -230 0 0 {name=M9
 w=10u
 l=1u
-ng=1
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
@@ -283,14 +284,14 @@ m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1180 40 0 1 {name=M10
 w=8u
 l=8u
-ng=1
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 40 0 0 {name=M11
 w=8u
 l=8u
-ng=1
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
@@ -315,7 +316,7 @@ C {lab_wire.sym} 1310 40 0 0 {name=l18 lab=NB}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 260 0 0 {name=MCL
 w=20u
 l=0.6u
-ng=8
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
@@ -323,3 +324,176 @@ C {lab_pin.sym} 620 210 0 0 {name=l40 lab=X}
 C {lab_pin.sym} 620 310 0 0 {name=l41 lab=OUT}
 C {lab_pin.sym} 540 260 0 0 {name=l42 lab=X}
 C {lab_pin.sym} 660 260 2 0 {name=l43 lab=VSS}
+T {second stacks of M3, M4 and M6,
+drawn crossed with the first} 1000 170 0 0 0.2 0.2 {}
+N 980 280 980 320 {lab=Y3}
+N 980 380 980 420 {lab=Y4}
+N 1180 280 1180 320 {lab=X3}
+N 1180 380 1180 420 {lab=X4}
+N 1420 280 1420 320 {lab=O3}
+N 1420 380 1420 420 {lab=O4}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 250 0 1 {name=M3D
+w=2u
+l=10u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 350 0 1 {name=M3E
+w=2u
+l=10u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 450 0 1 {name=M3F
+w=2u
+l=10u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 980 220 0 0 {name=l60 lab=Y}
+C {lab_pin.sym} 1020 250 2 0 {name=l61 lab=Y}
+C {lab_pin.sym} 1020 350 2 0 {name=l62 lab=Y}
+C {lab_pin.sym} 1020 450 2 0 {name=l63 lab=Y}
+C {lab_pin.sym} 980 250 0 0 {name=l64 lab=VSS}
+C {lab_pin.sym} 980 350 0 0 {name=l65 lab=VSS}
+C {lab_pin.sym} 980 450 0 0 {name=l66 lab=VSS}
+C {lab_pin.sym} 980 480 0 0 {name=l67 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1160 250 0 0 {name=M4D
+w=2u
+l=10u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1160 350 0 0 {name=M4E
+w=2u
+l=10u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1160 450 0 0 {name=M4F
+w=2u
+l=10u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1180 220 2 0 {name=l68 lab=X}
+C {lab_pin.sym} 1140 250 0 0 {name=l69 lab=Y}
+C {lab_pin.sym} 1140 350 0 0 {name=l70 lab=Y}
+C {lab_pin.sym} 1140 450 0 0 {name=l71 lab=Y}
+C {lab_pin.sym} 1180 250 2 0 {name=l72 lab=VSS}
+C {lab_pin.sym} 1180 350 2 0 {name=l73 lab=VSS}
+C {lab_pin.sym} 1180 450 2 0 {name=l74 lab=VSS}
+C {lab_pin.sym} 1180 480 2 0 {name=l75 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 250 0 0 {name=M6D
+w=2u
+l=10u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 350 0 0 {name=M6E
+w=2u
+l=10u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 450 0 0 {name=M6F
+w=2u
+l=10u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1420 220 2 0 {name=l76 lab=OUT}
+C {lab_pin.sym} 1380 250 0 0 {name=l77 lab=X}
+C {lab_pin.sym} 1380 350 0 0 {name=l78 lab=X}
+C {lab_pin.sym} 1380 450 0 0 {name=l79 lab=X}
+C {lab_pin.sym} 1420 250 2 0 {name=l80 lab=VSS}
+C {lab_pin.sym} 1420 350 2 0 {name=l81 lab=VSS}
+C {lab_pin.sym} 1420 450 2 0 {name=l82 lab=VSS}
+C {lab_pin.sym} 1420 480 2 0 {name=l83 lab=VSS}
+T {end fingers of the M1/M2 row,
+off on TP} -160 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -200 250 0 0 {name=MDP
+w=20u
+l=10u
+ng=2
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {lab_pin.sym} -180 220 0 0 {name=l84 lab=TP}
+C {lab_pin.sym} -220 250 0 0 {name=l85 lab=TP}
+C {lab_pin.sym} -180 280 0 0 {name=l86 lab=Y}
+C {lab_pin.sym} -180 250 2 0 {name=l87 lab=TP}
+T {end fingers of the M8/M9 row} 140 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 250 0 0 {name=MDI1
+w=10u
+l=1u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 120 220 0 0 {name=l88 lab=SA}
+C {lab_pin.sym} 80 250 0 0 {name=l89 lab=VSS}
+C {lab_pin.sym} 120 280 0 0 {name=l90 lab=VSS}
+C {lab_pin.sym} 120 250 2 0 {name=l91 lab=VSS}
+T {dummies between M8 and M9} 140 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 400 0 0 {name=MDI2
+w=10u
+l=1u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 120 370 0 0 {name=l92 lab=MIR}
+C {lab_pin.sym} 80 400 0 0 {name=l93 lab=VSS}
+C {lab_pin.sym} 120 430 0 0 {name=l94 lab=GATE}
+C {lab_pin.sym} 120 400 2 0 {name=l95 lab=VSS}
+T {end fingers beside M10} 390 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 350 250 0 0 {name=MDT1
+w=8u
+l=8u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 370 220 0 0 {name=l96 lab=SA}
+C {lab_pin.sym} 330 250 0 0 {name=l97 lab=VSS}
+C {lab_pin.sym} 370 280 0 0 {name=l98 lab=VSS}
+C {lab_pin.sym} 370 250 2 0 {name=l99 lab=VSS}
+T {end fingers beside M11} 390 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 350 400 0 0 {name=MDT2
+w=8u
+l=8u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 370 370 0 0 {name=l100 lab=SB}
+C {lab_pin.sym} 330 400 0 0 {name=l101 lab=VSS}
+C {lab_pin.sym} 370 430 0 0 {name=l102 lab=VSS}
+C {lab_pin.sym} 370 400 2 0 {name=l103 lab=VSS}
+T {dummy beside RD, both ends on VSS} 660 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 700 420 3 0 {name=RDD
+w=0.5u
+l=150u
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 670 420 0 0 {name=l104 lab=VSS}
+C {lab_pin.sym} 730 420 2 0 {name=l105 lab=VSS}
+C {lab_wire.sym} 980 300 3 0 {name=l106 lab=Y3}
+C {lab_wire.sym} 980 400 3 0 {name=l107 lab=Y4}
+C {lab_wire.sym} 1180 300 3 0 {name=l108 lab=X3}
+C {lab_wire.sym} 1180 400 3 0 {name=l109 lab=X4}
+C {lab_wire.sym} 1420 300 3 0 {name=l110 lab=O3}
+C {lab_wire.sym} 1420 400 3 0 {name=l111 lab=O4}

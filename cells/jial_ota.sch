@@ -126,3 +126,29 @@ spiceprefix=X}
 C {lab_pin.sym} 220 -140 2 0 {name=l1 lab=VSS}
 C {lab_pin.sym} 420 -140 0 0 {name=l2 lab=VSS}
 C {lab_wire.sym} 260 -80 0 0 {name=l3 lab=TAIL}
+T {end fingers of the M1/M2 row,
+gated off} 200 180 0 0 0.2 0.2 {}
+T {end fingers of the M3/M4 row,
+gated off} 480 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 160 200 0 0 {name=MDP
+w=8u
+l=2u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 180 170 0 0 {name=l20 lab=MIR}
+C {lab_pin.sym} 140 200 0 0 {name=l21 lab=VSS}
+C {lab_pin.sym} 180 230 0 0 {name=l22 lab=VSS}
+C {lab_pin.sym} 180 200 2 0 {name=l23 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 440 200 0 0 {name=MDM
+w=16u
+l=2u
+ng=2
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 460 170 0 0 {name=l24 lab=VIN}
+C {lab_pin.sym} 420 200 0 0 {name=l25 lab=VIN}
+C {lab_pin.sym} 460 230 0 0 {name=l26 lab=MIR}
+C {lab_pin.sym} 460 200 2 0 {name=l27 lab=VIN}

@@ -148,8 +148,8 @@ signoff/jial.toml`` (R1 in the tables), with the extracted core.
    and 5 mA and every corner.
 
 The crossover is 114 to 117 kHz at tt from 50 uA to 5 mA, 81 to 82 kHz at slow and 164 to
-171 kHz at fast (R1, ``loop.ugf_hz`` of the same runs). The phase margin is at least 65.1 deg
-over 300 to 400 pF and at least 48.7 deg with the divider as the only load. Below the
+171 kHz at fast (R1, ``loop.ugf_hz`` of the same runs). The phase margin is at least 65.2 deg
+over 300 to 400 pF and at least 48.8 deg with the divider as the only load. Below the
 crossover the phase comes within 2.6 deg of -180 deg without crossing it (slow, 500 uA,
 100 pF), which is where the OpAmp's gain stacks on the OTA's.
 
@@ -161,9 +161,9 @@ crossover the phase comes within 2.6 deg of -180 deg without crossing it (slow, 
 
    Supply rejection at 50 uA and 5 mA, 400 pF, every corner.
 
-The supply rejection is 58.1 dB at 1 kHz at slow, at 50 uA as at 5 mA, and falls to a few dB
+The supply rejection is 58.0 dB at 1 kHz at slow, at 50 uA as at 5 mA, and falls to a few dB
 near the crossover. At 1 MHz it is -0.20 to -0.11 dB at 5 mA; at 50 uA it climbs again above
-about 400 kHz, to 3.0 to 5.6 dB at 1 MHz (0.8 to 4.5 dB at 100 kHz), because the pass device's gds is small there and
+about 400 kHz, to 3.1 to 5.6 dB at 1 MHz (0.8 to 4.5 dB at 100 kHz), because the pass device's gds is small there and
 the output capacitance takes the ripple. The start-up curve shows the consequence, which the
 limits of the design below describe.
 
@@ -175,10 +175,10 @@ limits of the design below describe.
 The load is drawn as a column would draw it: a 1:1 sg13_hv NMOS mirror (w = 200 um, l = 2 um)
 from VOUT, fed a reference current of 50 uA stepped to 5 mA. Because the mirror's output
 sits at 2.5 V and its diode at one VGS, it draws 54.7 to 55.2 uA at the low end and 5.05 mA
-at the high end (R1, ``benches/loadstep.sp``). The output falls by 220.0 to 260.0 mV when
-the load rises and rises by 263.1 to 279.2 mV when it falls (slow being the most), inside the
+at the high end (R1, ``benches/loadstep.sp``). The output falls by 220.1 to 260.0 mV when
+the load rises and rises by 263.2 to 279.2 mV when it falls (slow being the most), inside the
 300 mV of the own binding rows at every corner and outside their 150 mV stretch rows. The
-model's undershoot for the same step, 219.3 to 257.4 mV, is within 1% of the transistors' at
+model's undershoot for the same step, 219.5 to 257.6 mV, is within 1% of the transistors' at
 each corner (the model table below). The overshoot is the larger: the loop has pulled GATE down
 for 5 mA and must slew it back up by about 0.3 to 0.4 V through Cc on the OTA's tail current while
 the pass device still sources 5 mA into a load of 50 uA.
@@ -188,12 +188,12 @@ the pass device still sources 5 mA into a load of 50 uA.
    Output for VIN stepped from 3.0 V to 3.3 V at 10 us and back at 50 us, 1 us edges,
    through 1 Ohm of supply resistance, 300 pF.
 
-A 0.3 V supply step inside the operating range moves the output by 181.0 to 236.5 mV on the
-rising edge and 184.5 to 244.7 mV on the falling one (R1, slow at 5 mA the most), against the
+A 0.3 V supply step inside the operating range moves the output by 181.1 to 236.4 mV on the
+rising edge and 184.6 to 244.7 mV on the falling one (R1, slow at 5 mA the most), against the
 50 mV own stretch row. This is the supply rejection near the crossover in the time domain:
 GATE follows VOUT through Cc rather than VIN, so most of the step reaches the pass device's
-VSG, and the loop takes 3.2 to 12.6 us to pull the output back into 1% (read from the same
-waveforms).
+VSG, and the output stays within 1% from 4.4 to 12.7 us after the edge starts (read from the
+same waveforms).
 
 .. figure:: wakeup.png
 
@@ -208,10 +208,16 @@ waveforms).
 
    Layout of jial_core, drawn from the GDS that ``layout/jial_core.py`` writes.
 
-The drawn core measures 152.6 um by 154.7 um (23,609 um2, from ``signoff run
-signoff/jial_core.toml``, R2), and R2 passes its DRC, LVS and extraction. The OTA's NMOS pair
-and the OpAmp's PMOS pair are common-centroid with dummies at the row ends, and the beta
-multiplier's fingers interleave. The pass device, Cc, the divider and the output capacitor
+The drawn core measures 152.6 um by 157.5 um (24,038 um2, from ``signoff run
+signoff/jial_core.toml``, R2), and R2 passes its DRC, LVS and extraction. Every matched set
+is drawn common-centroid in one active area per row, with gated-off dummies as the row's end
+fingers: the OTA pair (ABBA), the OTA mirror (ABBAABBA), the OpAmp pair (ABBA, in its own
+NWell), the OpAmp's three-high load stacks (two rows crossed under one gate bar), the
+injector pair and its tails, the bias mirror MP1/MP2 (ABBA) and the beta multiplier, whose
+five MN1 fingers sit between two runs of 20 MN2 fingers in each of two mirrored rows. RD has a
+dummy resistor and a substrate tie row beside it, and its returns run beside its body.
+``layout/centroid.py`` finds each set's centroids and row ends on the GDS, and every set
+passes. The pass device, Cc, the divider and the output capacitor
 are not drawn.
 
 Output accuracy
@@ -263,24 +269,26 @@ these parts directly. Each sample prints the offset V(FB) - VREF and the output 
      - mean
      - sigma
    * - offset of the compound amplifier
-     - 0.16 mV
-     - 0.75 mV
+     - 0.20 mV
+     - 0.85 mV
    * - its share of the output, 2.08 times the offset
-     - 0.32 mV
-     - 1.57 mV
+     - 0.41 mV
+     - 1.76 mV
    * - the rest of the output error, chiefly the divider's ratio
-     - 0.02 mV
-     - 0.93 mV
+     - -0.06 mV
+     - 0.89 mV
    * - output error VOUT - 2.496 V
-     - 0.34 mV
-     - 1.86 mV
+     - 0.35 mV
+     - 1.97 mV
 
-The amplifier's offset sigma is 0.75 mV against the specification's 2 mV, the same as its
-budget, and the divider's part lands where it was budgeted. The output's mean plus
-and minus three sigma is -5.22 to +5.90 mV, inside the own row of plus and minus 7.5 mV
-(0.3%). Without mismatch VOUT reads 2.496 V at every corner and load (R1), and at every
+The amplifier's offset sigma is 0.85 mV against the specification's 2 mV. Its budget is
+0.75 mV, and a sigma taken from 40 samples is uncertain by about 11% (one standard error),
+so the two agree; the drawing before the matching redraw read 0.755 mV from the same seeds,
+whose draws now fall on a different set of devices. The divider's part lands where it was
+budgeted. The output's mean plus and minus three sigma is -5.57 to +6.26 mV, inside the own
+row of plus and minus 7.5 mV (0.3%). Without mismatch VOUT reads 2.496 V at every corner and load (R1), and at every
 crossing point of ``make crossings`` (``doc/crossings.csv``). The load and line regulation
-are at most 6.3e-6 % and 8.8e-5 %/V (both fast), so neither adds to the spread.
+are at most 7.3e-6 % and 9.5e-5 %/V (both fast), so neither adds to the spread.
 
 Output noise
 ------------
@@ -301,34 +309,34 @@ so the reference's own noise is not included. Below the crossover it reaches the
      - 10 Hz to 100 kHz (uV rms)
    * - tt
      - 50 uA
-     - 217.8
+     - 217.2
      - 176.5
      - 48.1
    * - tt
      - 5 mA
-     - 217.8
+     - 217.2
      - 176.6
      - 46.8
    * - slow
      - 50 uA
-     - 206.5
-     - 189.3
+     - 205.9
+     - 189.4
      - 45.8
    * - slow
      - 5 mA
-     - 206.5
-     - 189.5
-     - 44.5
+     - 206.0
+     - 189.6
+     - 44.6
    * - fast
      - 50 uA
-     - 239.8
-     - 161.9
-     - 50.2
+     - 239.2
+     - 161.8
+     - 50.3
    * - fast
      - 5 mA
-     - 239.9
-     - 162.0
-     - 49.1
+     - 239.2
+     - 161.9
+     - 49.2
 
 Each entry is the larger of the runs with 0 and 100 pF of column load, which differ by at most
 0.35 uV in the integral and 0.06 nV/sqrt(Hz) in the densities. The load hardly matters,
@@ -371,7 +379,7 @@ from VIN, and VOUT climbs while the OTA's tail slews Cc. FB stays far below VREF
 climb, so the OpAmp saturates. Its wind-up clamp MCL keeps the first stage from running to
 its rail, which lets the OpAmp come back within the row once VOUT arrives. The figures below
 are from R1 with the extracted core, and each range covers 50 uA and 5 mA with 0 and 100 pF.
-The switches are in the same run's mismatch samples, whose output spread (-5.22 to +5.90 mV)
+The switches are in the same run's mismatch samples, whose output spread (-5.57 to +6.26 mV)
 stays inside its row, so they do not move the output's accuracy.
 
 .. list-table::
@@ -394,29 +402,29 @@ stays inside its row, so they do not move the output's accuracy.
      - 0.026
      - at most 25
    * - entry into 5% after PD falls (us)
-     - 9.7 to 10.6
-     - 16.1 to 17.6
+     - 9.6 to 10.7
+     - 15.8 to 17.7
      - 6.0 to 6.6
      -
    * - wake-up into 1% after 50 us of PD (us)
-     - 26.1 to 27.3
-     - 44.4 to 46.5
-     - 14.7 to 15.6
+     - 26.2 to 27.4
+     - 44.8 to 46.9
+     - 14.7 to 15.5
      - at most 50
    * - wake-up after PD pulses of 2 us and 20 us (us)
-     - 26.0 to 27.3
-     - 44.1 to 46.5
-     - 14.7 to 15.6
+     - 26.1 to 27.4
+     - 44.5 to 46.9
+     - 14.6 to 15.5
      - at most 50
    * - peak above 2.496 V after PD falls (mV)
-     - 69.3 to 75.0
-     - 58.5 to 61.8
-     - 55.2 to 67.4
+     - 68.1 to 73.8
+     - 57.3 to 60.5
+     - 54.2 to 66.2
      - at most 125 (own stretch row)
 
 The supply current with PD high is almost all the pass device's leakage at 85 C (29.0 nA for
 the device alone at ff 85 C in the design review's run). Wake-up is slowest at slow with
-5 mA. VOUT is within 5% after 17.6 us, and the rest is the OpAmp's recovery and the compound
+5 mA. VOUT is within 5% after 17.7 us, and the rest is the OpAmp's recovery and the compound
 zero's settling. PD pulses of 2 us and 20 us give the same wake-up as 50 us within 0.4 us.
 
 Behavioural model
@@ -444,21 +452,21 @@ probe on the model and on the transistors at 50 uA and 5 mA with 0 and 100 pF. F
      - slow
      - fast
    * - model crossover (kHz)
-     - 114.5 to 116.5
-     - 79.7 to 81.2
-     - 164.5 to 171.1
+     - 114.2 to 116.3
+     - 79.6 to 81.0
+     - 164.1 to 170.6
    * - transistors' crossover (kHz)
-     - 114.2 to 116.8
-     - 80.7 to 81.0
-     - 164.0 to 171.3
+     - 114.0 to 116.6
+     - 80.5 to 80.9
+     - 163.6 to 170.8
    * - largest crossover error (%), at most 20
      - 0.24
-     - 1.58
-     - 0.34
+     - 1.54
+     - 0.35
    * - undershoot, 50 uA to 5 mA in 1 us (mV), at most 300 (stretch)
-     - 239.9
-     - 257.4
-     - 219.3
+     - 240.1
+     - 257.6
+     - 219.5
    * - OTA tail, fitted (uA)
      - 9.6
      - 5.8
@@ -493,7 +501,7 @@ The same hole lets a fast supply edge through to the output:
   at 5 mA.
 
 - Start-up with VREF already present. During a 10 us ramp of VIN the output follows VIN once
-  it passes 2.496 V and peaks up to 429 mV high (tt, 50 uA, 100 pF, R1), and up to 470 mV at
+  it passes 2.496 V and peaks up to 427 mV high (tt, 50 uA, 100 pF, R1), and up to 470 mV at
   the crossings (ff, 3.3 V, 85 C, res wcs). The OTA's 10 uA slews the 29.4 pF of Cc at about
   0.3 V/us, no faster than the ramp. The output is back within 1% after at most 29.9 us (slow,
   5 mA, 100 pF), inside the 50 us row.
@@ -506,7 +514,7 @@ stretch rows of 150 mV. The undershoot is set by the pass device's gate drive, w
 from the output's dip while the OTA slews GATE; the overshoot by the same slew in the other
 direction.
 
-The quiescent current with no load is 50.8 uA at tt, 32.9 uA at slow and 87.0 uA at fast
+The quiescent current with no load is 50.8 uA at tt, 32.9 uA at slow and 86.9 uA at fast
 (R1, every corner within the own row of 150 uA). The fast corner's divider alone takes
 about 31 uA, and the beta multiplier's PTAT current rises with temperature.
 
@@ -549,8 +557,8 @@ OTA's dominant pole f_p2 (section IV). Jial needs at most 5 mA, so its pass devi
 by 0.5 um. The first build's 960 um already met the headroom row (at least 0.15 V of VDS -
 VDSAT at slow, 3.0 V and 5 mA), and the width was doubled because the 5 mA load step then
 needs less extra gate drive. With 960 um the model's undershoot was 326.5 mV at slow against
-the 300 mV stretch row, and it is 257.4 mV now (R1). The headroom is 0.29 V and the dropout
-23.8 mV at slow against 300 mV (R1). The gate capacitance is 2.3 pF at 70 uA and 3.5 pF at
+the 300 mV stretch row, and it is 257.6 mV now (R1). The headroom is 0.29 V and the dropout
+23.9 mV at slow against 300 mV (R1). The gate capacitance is 2.3 pF at 70 uA and 3.5 pF at
 5 mA (the device simulated alone at tt with VSD of 0.8 V in the review of the wider pass
 device), about 200 times less than the published one. With a 2 MOhm OTA output the gate pole
 would sit at 23 to 35 kHz and move with the device's bias, so the gate capacitance can no
@@ -582,7 +590,7 @@ output pole at 300 pF moves from about 7.6 kHz to 123 kHz with a current-sink lo
 (sixteen-fold), and from 18 kHz to 1.2 MHz with a resistive one. With Cc in place the pole
 that remains at the output is gm_pass * Cc / (2 pi Cout (Cc + Cgate)), by hand 0.59 to
 0.78 MHz at 50 uA (400 and 300 pF) and 12 to 16 MHz at 5 mA. The phase margin follows it,
-from 65.1 deg at fast with 50 uA and 100 pF to 81.4 deg at 5 mA (R1).
+from 65.2 deg at fast with 50 uA and 100 pF to 81.5 deg at 5 mA (R1).
 
 Miller capacitor Cc from the pass gate to the output
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -618,7 +626,7 @@ with the same sign. Two reasons led to this:
 
 The injector's two 1 uA tails bound its current to 2 uA either side of the operating point,
 well below the OTA's tail at every corner, so a saturated OpAmp can never hold the mirror off.
-The compound transconductance at 100 kHz is at least 35.1 uS (slow, R1).
+The compound transconductance at 100 kHz is at least 35.0 uS (slow, R1).
 
 Undegenerated PMOS OpAmp pair
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

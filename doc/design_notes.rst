@@ -238,15 +238,18 @@ changed.
 Drawing the core
 ----------------
 
-The core is drawn by ``layout/jial_core.py`` in 152.6 um by 154.7 um (23,609 um2, the
+The core is drawn by ``layout/jial_core.py`` in 152.6 um by 157.5 um (24,038 um2, the
 figure ``jial_core.area_um2`` of ``signoff run signoff/jial_core.toml``). The beta
 multiplier's array takes the bottom 57 um, the OTA, injector and OpAmp sit above it, the
-two 57 um C_M units lie side by side on top, and RD runs along the top edge. These problems were met on the way to a
-clean DRC and an LVS match:
+two 57 um C_M units lie side by side on top, and RD runs along the top edge between its
+Metal2 returns and a dummy. These problems were met on the way to a clean DRC and an LVS
+match in the first drawing:
 
 - Dummy fingers first had their gates unconnected, and LVS counted them as extra devices.
-  Gate, drain and source of every dummy are now joined to its rail on Metal1, and LVS drops
-  them as shorted.
+  Gate, drain and source of every dummy were then joined to its rail on Metal1, and LVS
+  dropped them as shorted. Those island dummies gave one half of each pair every row end
+  (design review, E1); the dummies are now gated-off end fingers of the same active area,
+  their inner strip on a device net, so they stand in the schematics.
 - PMOS cells placed 0.6 um apart left a pSD gap under 0.31 um (pSD.b). The gap is filled
   with pSD.
 - The inner source and drain strips of the 0.3 um pull-up stack were too small for the
@@ -263,6 +266,26 @@ clean DRC and an LVS match:
 - RD (0.5 um by 150 um) was first fifteen 10 um rhigh segments in series, which LVS merges
   back into one resistor. It is now one straight resistor (see the operating point of the
   extracted core below).
+
+Matching redraw of the core
+---------------------------
+
+The core was redrawn once for the settled circuit to repair the matching findings E1 to E7
+of the design review: dummies as end fingers of each matched row, the OpAmp's load stacks
+crossed over two rows, MN1 inside the beta multiplier's rows, RD with a dummy, a tie row and
+returns beside it, the OpAmp pair's risers mirrored, and the injector pair and its tails
+drawn as common-centroid sets. The area grew by 1.8% (23,609 to 24,038 um2), most of it the
+dummy resistor and tie row above RD. Met on the way:
+
+- A VIN strip of the OTA mirror ended 0.07 um from the end of the ntap1's Metal1 (M1.b).
+  The tap is 0.5 um longer.
+- Two vias 0.1 um apart on the 0.3 um OUT line left a notch between their pads (M2.b), and
+  the VREF via stack of the OTA pair met its bus through a 0.3 um stub (M4.b). Both lines
+  are as wide as a via pad, 0.38 um.
+- The centroid check found the upper stack row's VSS strip on a net of its own: it reached
+  a tie row that met VSS only through the substrate. Magic joins the two through the
+  substrate and LVS passed, but the tie row is now on VSS by Metal1 too.
+- The stacks' second branches (Y3, Y4, X3, X4, O3, O4) get the same nodesets as the first.
 
 LU.b and wide-metal space on the core
 -------------------------------------

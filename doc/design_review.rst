@@ -380,9 +380,8 @@ Review of the signed-off build
 
 After the specification was signed off (commit 4ae6bec), the build was read again: the
 operating points of a schematic run at every corner, the sign-off configurations and the
-drawn core's GDS. The findings E1 to E7 concern the matching of the drawn core; they stay
-open until the core is redrawn for the settled circuit, and each will get its own table then.
-The table below holds the findings repaired in this build. Figures are from the whole
+drawn core's GDS. The findings E1 to E7 concern the matching of the drawn core and have their
+own table below (matching of the drawn core). The next table holds the other findings. Figures are from the whole
 ``signoff run signoff/jial.toml`` on the extracted core, and from ``signoff run
 signoff/jial_core.toml`` for E8.
 
@@ -437,6 +436,100 @@ and fast, its overshoot, a supply step inside the operating range, or the quiesc
 away from tt. Those benches and rows are now in signoff/jial.toml (``loadstep``,
 ``vinstep``, ``iq_corners``, ``psrr_1m``, ``psrr_1k_light``); their figures are in the
 datasheet, and the stretch rows they miss are in signoff/pending.
+
+Matching of the drawn core
+--------------------------
+
+The same reading measured the drawn core on the GDS of 4ae6bec, every finger traced to its
+device and net. The centroids of the pairs coincided, but the fingers' surroundings did not,
+and the kit's sg13_hv models take no edge distance, so neither extraction nor a bench could
+show it. The core was redrawn once for the settled circuit. Figures are from ``signoff run
+signoff/jial_core.toml`` (SIGNOFF PASS, with its planted via fault caught), from the netlist
+that it extracts, and from ``python3 layout/centroid.py build/gds/jial_core.gds``, which
+passes every set.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix or reason for none
+     - test or run
+   * - E1
+     - high
+     - Dummies stood as islands 0.6 um from their rows, so one half of each matched row owned
+       every end finger. In the OTA pair FB's fingers had 0.34 um of diffusion outside against
+       at least 2.72 um for VREF's, in the OpAmp pair VREF's owned the ends, the OTA mirror
+       had no dummies with M3 at both ends, and MP1 held both ends of MP1/MP2.
+     - Fixed. Each of these rows is one active area whose end fingers are dummies, gated off
+       (NMOS on VSS, PMOS on VIN, the OpAmp pair's on TP) with the outer strip on the same
+       rail. The dummies are in the schematics (MDP and MDM in jial_ota, MDP in jial_opamp,
+       MDP in jial_bias), each with a one-line comment, and LVS matches them.
+     - ``tests/test_centroid.py``: every set of the core shows 0 end fingers for both
+       halves; LVS of ``signoff run signoff/jial_core.toml``.
+   * - E2
+     - high
+     - The OpAmp's NMOS mirror load lay as AAA|BBB, its two centroids 31 um apart, on the load
+       whose mismatch reaches the offset.
+     - Fixed. M3, M4 and M6 are each two three-high stacks of 2 um fingers in parallel
+       (M3A-C and M3D-F, likewise M4 and M6). The two mirror rows share one Y bar, the upper
+       one mirrored, so the stacks cross and each device owns one end of each row. M6 stays a
+       copy of M3, in a third row.
+     - Centroid distance 0 um; ``test_uncrossed_load_mirror_is_caught`` builds the layout
+       with the upper row wired like the lower (``tests/faults/stacks_uncrossed.patch``),
+       which passes DRC and LVS, and the check fails it at 31.1 um.
+   * - E3
+     - high
+     - Every MN1 finger of the beta multiplier was a one-finger island with 0.34 um of
+       diffusion each side, while MN2's fingers sat in 4- and 8-finger actives, so their
+       stress differed and shifted the PTAT drop that sets the bias.
+     - Fixed. Each of the two rows is one active area of 49 fingers: dummy, 20 MN2, dummy,
+       5 MN1, dummy, 20 MN2, dummy, the second row mirrored. MN1's fingers now have gate
+       neighbours at the same pitch and the same diffusion as MN2's, and the dummies
+       (MDN1, MDN2 in jial_bias) share a VSS bar on top.
+     - Centroids of MN1 and MN2 coincide, 0 of 10 and 0 of 80 fingers at a row end; row
+       ``core_bias`` of ``signoff/jial_core.toml``; the bias rows of the whole run.
+   * - E4
+     - medium
+     - RD formed the core's top edge with no dummy, its nearest substrate tie 70 um away, and
+       SB's Metal2 return lay on its body for 104 um (SB 21.4 fF against SA 13.6 fF of
+       wiring in a degenerated pair).
+     - Fixed. A dummy rhigh of the same size lies above RD at a 1.4 um pitch, both ends on VSS
+       (RDD in jial_opamp) and a substrate tie row above it. The injector moved under the
+       middle of RD, so SA and SB each return on Metal2 0.55 um beside RD's body over one
+       half of its length.
+     - Extracted wiring SA 24.4 fF, SB 22.9 fF.
+   * - E5
+     - medium
+     - At the OpAmp pair X's Metal3 riser covered an FB finger while Y's sat over a dummy; FB
+       ran 1 um from OUT for 46 um (2.5 fF) and VREF 1.5 um from GATE (2.2 fF).
+     - Fixed. Y, TP and X each cross the whole pair row on Metal2, and Y and X leave on Metal3
+       over the two end dummies, mirrored about the row's centre. FB runs along the top of
+       the band and OUT across the middle, and GATE runs 6 um from VREF.
+     - Extracted coupling FB to OUT 0.41 fF, VREF to GATE 1.24 fF.
+   * - E6
+     - medium
+     - The injector pair M8/M9 was two single-finger islands with no dummies, mirrored in
+       current direction.
+     - Fixed. M8 and M9 are two fingers each in one row of eight: dummy, M8, dummy, M9, M9,
+       dummy, M8, dummy, so both halves share a centroid and each has one finger of each
+       current direction. The tails M10/M11 are crossed over two rows in the same way.
+     - Centroid distance 0 um for both sets; dummies MDI1, MDI2, MDT1 and MDT2 in
+       jial_opamp.
+   * - E7
+     - medium
+     - Nothing guarded the common-centroid property: an ABBA row swapped to AABB passed DRC,
+       LVS and every simulation.
+     - Fixed. ``layout/centroid.py`` reads the GDS, labels of the internal nets included,
+       finds each finger with its gate and diffusion nets, and for each matched set compares
+       the two halves' centroids (within 0.01 um, or half a pitch for odd counts) and their
+       shares of the row-end fingers.
+     - ``tests/test_centroid.py``: known-answer layouts typed in tests/cases/centroid (ABBA
+       passes, AABB fails, island dummies fail, 27 to 25 passes within half a pitch, a
+       one-row stack fails and a crossed one passes, an unlabelled net is not judged) and
+       the planted uncrossed mirror.
 
 Review of the load-switched Miller capacitor
 --------------------------------------------

@@ -47,50 +47,68 @@ given.
 |---|---|---|---|---|
 | output voltage, tt | 2.4960 | V | 2.4898 to 2.5022 | tt, 50 uA and 5 mA |
 | output voltage, every corner | 2.4960 | V | 2.4835 to 2.5085 | all |
-| offset of the compound amplifier, sigma of 40 samples | 0.75 | mV | at most 2 | tt |
-| output accuracy, mean plus and minus 3 sigma of VOUT less 2.496 V, 40 samples (own row) | -5.22 to +5.90 | mV | -7.5 to +7.5 | tt |
-| phase margin, 300 to 400 pF | 65.1 | deg | at least 45 | fast, 50 uA, 100 pF |
-| gain margin | 27.1 | dB | at least 10 | fast, 50 uA |
-| load regulation, 50 uA to 5 mA | 6.3e-6 | % | at most 0.1 | fast |
-| line regulation, 3.0 to 3.3 V | 8.8e-5 | %/V | at most 0.1 | fast, 5 mA |
-| dropout at 5 mA | 23.8 | mV | at most 300 | slow |
-| PSRR at 1 kHz, 5 mA | 58.1 | dB | at least 46 | slow |
+| offset of the compound amplifier, sigma of 40 samples | 0.85 | mV | at most 2 | tt |
+| output accuracy, mean plus and minus 3 sigma of VOUT less 2.496 V, 40 samples (own row) | -5.57 to +6.26 | mV | -7.5 to +7.5 | tt |
+| phase margin, 300 to 400 pF | 65.2 | deg | at least 45 | fast, 50 uA, 100 pF |
+| gain margin | 27.0 | dB | at least 10 | fast, 50 uA |
+| load regulation, 50 uA to 5 mA | 7.3e-6 | % | at most 0.1 | fast |
+| line regulation, 3.0 to 3.3 V | 9.5e-5 | %/V | at most 0.1 | fast, 5 mA |
+| dropout at 5 mA | 23.9 | mV | at most 300 | slow |
+| PSRR at 1 kHz, 5 mA | 58.0 | dB | at least 46 | slow |
 | PSRR at 1 kHz, 50 uA (own row) | 58.1 | dB | at least 46 | slow, 100 pF |
 | PSRR at 100 kHz, 5 mA (stretch) | 1.6 | dB | at least 20, unmet | slow |
 | PSRR at 1 MHz, 5 mA (own stretch row) | -0.20 | dB | at least 20, unmet | slow, no column load |
 | quiescent current, no load | 50.8 | uA | at most 150 | tt |
-| quiescent current, no load, every corner (own row) | 86.96 | uA | at most 150 | fast |
+| quiescent current, no load, every corner (own row) | 86.86 | uA | at most 150 | fast |
 | bias current, lesser of two starts | 2.37 | uA | at least 1 | slow |
 | output 100 us after a 10 us ramp | 2.4962 | V | 2.4835 to 2.5085 | slow, 5 mA |
 | settling into 1% after the ramp starts | 29.9 | us | at most 50 | slow, 5 mA, 100 pF |
-| model crossover error against the transistors | 1.58 | % | at most 20 | slow |
-| model undershoot, 50 uA to 5 mA in 1 us (stretch) | 257.4 | mV | at most 300 | slow |
-| phase margin at no load (own row) | 48.7 | deg | at least 30 | fast, 100 pF |
+| model crossover error against the transistors | 1.54 | % | at most 20 | slow |
+| model undershoot, 50 uA to 5 mA in 1 us (stretch) | 257.6 | mV | at most 300 | slow |
+| phase margin at no load (own row) | 48.8 | deg | at least 30 | fast, 100 pF |
 | least phase plus 180 deg below the crossover (own row) | 2.63 | deg | above 0 | slow, 500 uA, 100 pF |
 | OTA tail VDS - VDSAT (own row) | 0.156 | V | at least 0.1 | fast, 5 mA |
 | mirror device M4 VDS - VDSAT (own row) | 0.170 | V | at least 0.1 | fast, no load |
 | OpAmp tail VDS - VDSAT (own row) | 0.645 | V | at least 0.1 | slow, 5 mA |
 | pass device VDS - VDSAT at 5 mA (own row) | 0.29 | V | at least 0.15 | slow |
-| compound Gm at 100 kHz (own row) | 35.1 | uS | at least 20 | slow |
+| compound Gm at 100 kHz (own row) | 35.0 | uS | at least 20 | slow |
 | compound zero (own rows, one a corner) | 14.1 / 9.8 / 22.1 | kHz | at most 16.7 / 11.7 / 28.3 | tt / slow / fast |
 | recovery after VIN steps to 3.0 V from 2.3 V and 2.6 V (own row) | 36.0 | us | at most 50 | slow, from 2.3 V |
 | peak after that step (own stretch row) | 474 | mV | at most 125, unmet | tt, from 2.3 V |
-| start-up overshoot, VREF present (own stretch row) | 429 | mV | at most 125, unmet | tt, 50 uA, 100 pF |
+| start-up overshoot, VREF present (own stretch row) | 427 | mV | at most 125, unmet | tt, 50 uA, 100 pF |
 | fall after a load step, 50 uA to 5 mA in 1 us, on transistors (own row) | 260.0 | mV | at most 300 | slow, 100 pF |
 | rise after the load steps back to 50 uA (own row) | 279.2 | mV | at most 300 | slow, no column load |
 | the same two against 150 mV (own stretch rows) | 260.0 / 279.2 | mV | at most 150, unmet | slow |
 | largest move after VIN steps 3.0 to 3.3 V and back in 1 us (own stretch row) | 244.7 | mV | at most 50, unmet | slow, 5 mA |
-| output noise at 1 kHz, 10 kHz, and 10 Hz to 100 kHz (own rows) | 239.9 / 189.5 / 50.2 | nV/sqrt(Hz), uV | at most 300 / 250 / 65 | fast / slow / fast |
-| farthest N+ from a substrate tie in the drawn core, LU.b (own row) | 11.5 | um | at most 20 | layout |
+| output noise at 1 kHz, 10 kHz, and 10 Hz to 100 kHz (own rows) | 239.2 / 189.6 / 50.3 | nV/sqrt(Hz), uV | at most 300 / 250 / 65 | fast / slow / fast |
+| farthest N+ from a substrate tie in the drawn core, LU.b (own row) | 11.4 | um | at most 20 | layout |
 | places below the kit's wide-line space in the drawn core (own row) | 0 | | at most 0 | layout |
 
-The drawn core measures 152.6 um by 154.7 um (23,609 um2, from `signoff run
+The drawn core measures 152.6 um by 157.5 um (24,038 um2, from `signoff run
 signoff/jial_core.toml`, which reads SIGNOFF PASS: it passes its DRC, LVS and extraction and
 catches the planted layout fault). The two layout rules of the project's own, LU.b's tie
 distance and the wide-line space, are measured on the same GDS by `layout/rulecheck.py` as the
-`rules` bench of `signoff/jial.toml`, beside the kit's DRC deck, which runs them too. The OTA's NMOS pair and the OpAmp's PMOS pair are common-centroid with dummies
-at the row ends, and the beta multiplier's fingers interleave. The picture is drawn from the
-GDS by `layout/picture.py`.
+`rules` bench of `signoff/jial.toml`, beside the kit's DRC deck, which runs them too.
+
+Every matched set is common-centroid and each of its rows is one active area. The rows end in
+gated-off dummies, except in the crossed load stacks, where each device owns one end of each
+row, so no half of a set holds more of the row ends than the other. `layout/centroid.py`
+measures both on the GDS and `tests/test_centroid.py` holds them.
+
+| set | drawing |
+|---|---|
+| OTA input pair M1/M2 | ABBA, one dummy at each end, in a substrate ring |
+| OTA mirror M3/M4 | ABBAABBA, one dummy at each end |
+| OpAmp input pair M1/M2 | ABBA, one dummy at each end, in its own NWell ring on TP |
+| OpAmp load M3/M4 (three-high stacks) | two rows of 2 um fingers under one Y bar, the upper mirrored, so the stacks cross |
+| injector pair M8/M9 | dummy, A, dummy, B, B, dummy, A, dummy in one row |
+| injector tails M10/M11 | two rows crossed under one NB bar, dummies at the ends |
+| bias mirror MP1/MP2 | ABBA, one dummy at each end |
+| beta multiplier MN1/MN2 (1:8) | two mirrored rows of dummy, 20 MN2, dummy, 5 MN1, dummy, 20 MN2, dummy |
+
+RD runs along the top edge with its SA and SB returns beside it on Metal2, each over one half,
+and a dummy resistor and a substrate tie row above it. The picture is drawn from the GDS by
+`layout/picture.py`.
 
 ![Layout of jial_core](doc/jial_core.png)
 
@@ -192,7 +210,7 @@ minute (it needs matplotlib and OpenVAF, which `make` uses to compile the model)
 |---|---|
 | `cells/` | leaf cells as xschem schematics: jial_ota, jial_opamp, jial_bias and jial_pass drawn by hand, jial_divider and jial_cout written by `cells/arrays.py` |
 | `spice/` | `jial_erramp`, `jial_core` and `jial_ldo`, hand-written SPICE; jial_ldo carries the estimated wire loads of the nets outside the drawn core |
-| `layout/` | `jial_core.py`, the KLayout script of the drawn core (`make` writes `build/gds/jial_core.gds`), `rulecheck.py`, which measures LU.b and the wide-metal space on its GDS, and `picture.py`, which draws `doc/jial_core.png` |
+| `layout/` | `jial_core.py`, the KLayout script of the drawn core (`make` writes `build/gds/jial_core.gds`), `rulecheck.py`, which measures LU.b and the wide-metal space on its GDS, `centroid.py`, which judges the matched sets' centroids and row ends on it, and `picture.py`, which draws `doc/jial_core.png` |
 | `benches/` | one ngspice deck a bench, and the crossing runs |
 | `model/` | `jial_ldo.va`, the Verilog-A model of the regulator, compiled by OpenVAF into `build/jial_ldo.osdi` |
 | `jialmeas/` | measurement code read by the benches' post scripts, the model bench and its fitting code, and the model sweeps |
