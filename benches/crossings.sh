@@ -10,6 +10,7 @@ out=doc/crossings.csv
 {
     echo "# Written by benches/crossings.sh from signoff sim runs at the crossings of benches/crossings.toml."
     echo "# The erramp_fz rows apply only to the corner each names, so their entries here are not judged."
+    echo "# The netlist column is the sign-off command's label: every run simulates jial_core as extracted by Magic, and the other cells from their schematics."
     echo "row,where,value,unit,netlist"
 } > "$out"
 status=0

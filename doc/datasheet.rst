@@ -281,12 +281,12 @@ these parts directly. Each sample prints the offset V(FB) - VREF and the output 
      - 0.35 mV
      - 1.97 mV
 
-The amplifier's offset sigma is 0.85 mV against the specification's 2 mV. Its budget is
-0.75 mV, and a sigma taken from 40 samples is uncertain by about 11% (one standard error),
-so the two agree; the drawing before the matching redraw read 0.755 mV from the same seeds,
-whose draws now fall on a different set of devices. The divider's part lands where it was
-budgeted. The output's mean plus and minus three sigma is -5.57 to +6.26 mV, inside the own
-row of plus and minus 7.5 mV (0.3%). Without mismatch VOUT reads 2.496 V at every corner and load (R1), and at every
+The amplifier's offset sigma is 0.85 mV against the specification's 2 mV and a budget of
+0.75 mV. A sigma taken from 40 samples is uncertain by about 11%, and 200 samples of the
+same bench at tt (a scratch configuration of the offset row, not committed) give 0.74 mV,
+within the budget. The divider's part lands where it was budgeted. The output's mean plus
+and minus three sigma is -5.57 to +6.26 mV, inside the own row of plus and minus 7.5 mV
+(0.3%). Without mismatch VOUT reads 2.496 V at every corner and load (R1), and at every
 crossing point of ``make crossings`` (``doc/crossings.csv``). The load and line regulation
 are at most 7.3e-6 % and 9.5e-5 %/V (both fast), so neither adds to the spread.
 
@@ -501,7 +501,7 @@ The same hole lets a fast supply edge through to the output:
   at 5 mA.
 
 - Start-up with VREF already present. During a 10 us ramp of VIN the output follows VIN once
-  it passes 2.496 V and peaks up to 427 mV high (tt, 50 uA, 100 pF, R1), and up to 470 mV at
+  it passes 2.496 V and peaks up to 427 mV high (tt, 50 uA, 100 pF, R1), and up to 467 mV at
   the crossings (ff, 3.3 V, 85 C, res wcs). The OTA's 10 uA slews the 29.4 pF of Cc at about
   0.3 V/us, no faster than the ramp. The output is back within 1% after at most 29.9 us (slow,
   5 mA, 100 pF), inside the 50 us row.

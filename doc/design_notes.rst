@@ -286,6 +286,33 @@ dummy resistor and tie row above RD. Met on the way:
   a tie row that met VSS only through the substrate. Magic joins the two through the
   substrate and LVS passed, but the tie row is now on VSS by Metal1 too.
 - The stacks' second branches (Y3, Y4, X3, X4, O3, O4) get the same nodesets as the first.
+  The stacks' inner nodes are shared diffusion with no wire, so the extracted netlist names
+  none of them, and ngspice ignores those nodesets on the extracted core, as it did for the
+  first branches in the drawing before.
+
+Earlier layout changes (dummy gates, a segmented RD) had made Newton fail on the extracted
+core, so the redraw was checked bench by bench. The whole ``signoff run
+signoff/jial.toml`` on the redrawn core reads SIGNOFF PASS, and a whole run of the previous
+drawing (commit ca283eb, in a separate checkout on this machine) was made beside it. Their
+ngspice logs agree on how every one of the 170 runs reached its operating point: the same
+benches take the 1 ms transient start, and the dropout sweep at slow falls back from Newton
+through gmin and source stepping to the transient in both. The one change is the load sweep
+at slow, which needed that fallback on the previous drawing and now converges by Newton from
+the nodesets. No run stopped.
+
+The figures moved within their noise (phase margin 65.14 to 65.21 deg, load-step fall 260.0
+mV in both, quiescent current 50.85 to 50.79 uA, LU.b distance 11.5 to 11.36 um), except the
+offset's sigma of 40 samples, which rose from 0.755 to 0.847 mV. A sigma from 40 samples is
+uncertain by about 11%, and the same seeds now draw for a different set of devices (the
+stacks and the injector have more fingers). A scratch configuration of the offset row with
+200 samples at tt, not committed, gave 0.740 mV on the redrawn core and 0.724 mV on the
+previous drawing, 2% apart against a 5% sampling error, so the redraw did not change the
+offset.
+
+``make crossings`` on the redrawn core gives all 748 figures, none missing, and the same
+rows miss as before: PSRR at 100 kHz (2.4 to 4.9 dB, as before) and 1 MHz (-0.24 to -0.10
+dB, was -0.11 at the top), the start-up overshoot (up to 467 mV, was 470) and the step's
+peak (up to 479 mV, as before); the compound-zero entries are not judged there.
 
 LU.b and wide-metal space on the core
 -------------------------------------

@@ -490,7 +490,9 @@ passes every set.
        neighbours at the same pitch and the same diffusion as MN2's, and the dummies
        (MDN1, MDN2 in jial_bias) share a VSS bar on top.
      - Centroids of MN1 and MN2 coincide, 0 of 10 and 0 of 80 fingers at a row end; row
-       ``core_bias`` of ``signoff/jial_core.toml``; the bias rows of the whole run.
+       ``core_bias`` of ``signoff/jial_core.toml``, 2.373, 3.982 and 7.367 uA at slow, tt
+       and fast, as before the redraw (the kit's models hold no stress term, so the row
+       cannot show the repair itself).
    * - E4
      - medium
      - RD formed the core's top edge with no dummy, its nearest substrate tie 70 um away, and

@@ -142,7 +142,7 @@ up to 292.5 mV, and the design review's reduced circuit holds a limit cycle near
 `make crossings` runs the short benches on the extracted core at eleven process, supply,
 temperature and resistor crossings outside the signed-off corners and writes every figure to
 `doc/crossings.csv` (748 figures, none missing). Only stretch rows miss there: PSRR at
-100 kHz 2.4 to 4.9 dB and at 1 MHz -0.24 to -0.11 dB, the start-up overshoot up to 470 mV and
+100 kHz 2.4 to 4.9 dB and at 1 MHz -0.24 to -0.10 dB, the start-up overshoot up to 467 mV and
 the step's peak up to 479 mV. The compound-zero rows are judged only at the corner each
 names. The benches take their operating point from a 1 ms transient,
 because Newton does not converge on the extracted core at VIN 3.0 V; the sign-off command
