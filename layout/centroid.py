@@ -10,6 +10,10 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+# the rule check beside this file reads a GDS the same way
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import rulecheck  # noqa: E402
+
 # LAYERS (GDS layer, datatype) of IHP SG13G2
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
@@ -122,24 +126,11 @@ CORE_SETS = (
 # READING
 
 def load(path: str | Path, top: str | None = None) -> tuple[kdb.Layout, kdb.Cell]:
-    path = Path(path)
-    if not path.is_file():
-        raise CentroidError(f"{path}: no such file")
-    layout = kdb.Layout()
+    """The layout in `path` and its cell `top`, or its only top cell, read as the rule check reads it."""
     try:
-        layout.read(str(path))
-    except (RuntimeError, OSError) as error:
-        raise CentroidError(f"{path}: unreadable ({error})") from None
-    if top is not None:
-        cell = layout.cell(top)
-        if cell is None:
-            raise CentroidError(f"{path}: no cell {top}")
-        return layout, cell
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        names = ", ".join(cell.name for cell in tops) or "none"
-        raise CentroidError(f"{path}: needs exactly one top cell, has {names}; name one")
-    return layout, tops[0]
+        return rulecheck.load(path, top)
+    except rulecheck.RuleError as error:
+        raise CentroidError(str(error)) from None
 
 
 # EXTRACTION
