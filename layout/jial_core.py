@@ -108,17 +108,6 @@ def gates(groups, side="bottom"):
     return centre
 
 
-def dummy(kind, w, l, x, y, side="bottom"):
-    """One finger with gate, drain and source joined on Metal1; returns it and the joint's y."""
-    device = Mos(kind, w, l, 1, x, y)
-    centre = gates([(device, [0])], side)
-    edge = device.y if side == "bottom" else device.top
-    for i in (0, 1):
-        vertical(1, device.strip(i), centre, edge, 0.16)
-    horizontal(1, device.strip(0) - 0.08, device.strip(1) + 0.08, centre, 0.26)
-    return device, centre
-
-
 def dummy_gate(device, finger, side="bottom", outer=True):
     """Gate one finger off: a poly head whose Metal1 runs to the outer strip beside it.
 
