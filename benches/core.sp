@@ -10,7 +10,7 @@ rsup vsrc vin 1
 vrefsrc vrsrc 0 {vref}
 rref vrsrc vref 1k
 rfb vrsrc fb 1k
-xcore vin 0 fb vref gate pd jial_core
+xcore vin 0 fb vref gate pd nb jial_core
 vpd pd 0 0
 rgate gate vin 1meg
 cgate gate 0 2p

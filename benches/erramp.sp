@@ -14,9 +14,9 @@ vpd pd 0 0
 * vsense carries the amplifier's output current. With VIN and VREF quiet the amplifier is a
 * two-port, i = Gm v(fbin) - Yo v(gate), and the two runs give Gm with GATE at AC ground,
 * the short-circuit transconductance.
-xcore vin 0 fbin vref gout pd jial_core
+xcore vin 0 fbin vref gout pd nb jial_core
 vsense gout gate 0
-xpass vin vout gate pd 0 jial_pass
+xpass vin vout gate pd nb 0 jial_pass
 xdivider vout fb 0 jial_divider
 xcout vout 0 jial_cout
 iload vout 0 {iload}
@@ -24,7 +24,7 @@ ccol vout 0 {ccol}
 vinj fbin fb dc 0 ac 1
 iinj 0 gate dc 0 ac 0
 
-cw_gate gate 0 150f
+cw_gate gate 0 300f
 
 * Operating point from a 1 ms transient from rest in 100 ns steps, VIN held at its supply by
 * .ic, without Newton or stepping (design notes, operating points at VIN 3.0 V).

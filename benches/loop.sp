@@ -11,14 +11,15 @@ vpd pd 0 0
 * REGULATOR, OPENED AT THE TOP OF THE DIVIDER
 * The blocks and wire loads are those of jial_ldo, with the probe between VOUT and the divider,
 * through which every global feedback path runs.
-xcore vin 0 fb vref gate pd jial_core
-xpass vin vout gate pd 0 jial_pass
+xcore vin 0 fb vref gate pd nb jial_core
+xpass vin vout gate pd nb 0 jial_pass
 xdivider vfbtop fb 0 jial_divider
 xcout vout 0 jial_cout
-cw_gate gate 0 150f
+cw_gate gate 0 300f
 cw_fb fb 0 40f
 cw_vref vref 0 40f
-cw_pd pd 0 150f
+cw_pd pd 0 200f
+cw_nb nb 0 60f
 iload vout 0 {iload}
 ccol vout 0 {ccol}
 

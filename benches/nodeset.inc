@@ -4,7 +4,7 @@
 * rail. The other benches start from a transient, where nodesets would spoil the first step.
 * Nets that follow VIN are set from vtop, the supply at the first point of the deck's analysis.
 .nodeset v(vout)=2.496 v(fb)=1.2 v(gate)={vtop - 0.8}
-.nodeset v(xcore.nb)=0.709 v(xcore.pb)={vtop - 1.038} v(xcore.xerramp.mir)={vtop - 0.791}
+.nodeset v(nb)=0.709 v(xcore.pb)={vtop - 1.038} v(xcore.xerramp.mir)={vtop - 0.791}
 .nodeset v(xcore.xbias.nr)=0.0608 v(xcore.xbias.nref)=0.537 v(xcore.xbias.pmir)={vtop - 0.903}
 .nodeset v(xcore.xbias.s)=0.0065 v(xcore.xbias.stack1)={vtop - 0.123} v(xcore.xbias.stack2)={vtop - 0.256}
 .nodeset v(xcore.xbias.stack3)={vtop - 0.400} v(xcore.xbias.stack4)={vtop - 0.560}

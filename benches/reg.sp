@@ -16,9 +16,11 @@ ccol vout 0 {ccol}
 * OPERATING-POINT REPLICAS
 .include benches/sense.inc
 xsmn1 xcore.xbias.nref sense_mn1
-xstail xcore.nb xcore.xerramp.xota.tail sense_tail
+xstail nb xcore.xerramp.xota.tail sense_tail
 xsm4 vin xcore.xerramp.mir gate sense_m4
 xsoptail vin xcore.pb xcore.xerramp.xopamp.tp sense_optail
+xsrd xcore.xerramp.xopamp.sa xcore.xerramp.xopamp.sb sense_rd
+xsinj nb xcore.xerramp.xopamp.sa sense_injtail
 
 * Operating point from a 1 ms transient from rest in 100 ns steps, VIN held at its supply by
 * .ic, without Newton or stepping (design notes, operating points at VIN 3.0 V).
@@ -37,5 +39,8 @@ let headroom = v(vin) - v(vout) - @n.xpass.xmp.nsg13_hv_pmos[vdss]
 echo "pass_headroom_v = $&headroom"
 let ibias = 1e6 * @n.xsmn1.xm.nsg13_hv_nmos[ids]
 echo "ibias_ua = $&ibias"
+* The injector's output is twice the current in RD, and its bound twice one tail's current.
+let share = abs(i(v.xsrd.vrd)) / @n.xsinj.xm.nsg13_hv_nmos[ids]
+echo "injector_share = $&share"
 .endc
 .end

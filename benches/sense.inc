@@ -30,3 +30,18 @@ egate g 0 pb 0 1
 edrain d 0 tp 0 1
 xm d g s s sg13_hv_pmos w=8u l=4u ng=2
 .ends
+
+* OpAmp injector's degeneration RD, its current from SA to SB in vrd
+.subckt sense_rd sa sb
+ea a 0 sa 0 1
+eb b 0 sb 0 1
+vrd a r 0
+xr r b 0 rhigh w=0.5u l=150u m=1 b=0
+.ends
+
+* OpAmp injector tail M10
+.subckt sense_injtail nb sa
+egate g 0 nb 0 1
+edrain d 0 sa 0 1
+xm d g 0 0 sg13_hv_nmos w=8u l=8u ng=2
+.ends

@@ -24,17 +24,18 @@ vsupz vsrcz 0 {vdd}
 rsupz vsrcz vinz 1
 vrefz vrsrcz 0 {vref}
 rrefz vrsrcz vrefz 1k
-xcorez vinz 0 fbz vrefz gatez pd jial_core
-xpassz vinz voutz gatez pd 0 jial_pass
+xcorez vinz 0 fbz vrefz gatez pd nbz jial_core
+xpassz vinz voutz gatez pd nbz 0 jial_pass
 xdividerz voutz fbz 0 jial_divider
 xcoutz voutz 0 jial_cout
-cw_gatez gatez 0 150f
+cw_gatez gatez 0 300f
 cw_fbz fbz 0 40f
+cw_nbz nbz 0 60f
 cw_vrefz vrefz 0 40f
 rloadz voutz 0 {2.496 / iload}
 ccolz voutz 0 {ccol}
 .ic v(xcorez.xbias.nref)=0 v(xcorez.xbias.pmir)={vdd}
-.ic v(xcorez.nb)=0 v(xcorez.pb)={vdd}
+.ic v(nbz)=0 v(xcorez.pb)={vdd}
 .ic v(gatez)={vdd} v(voutz)=0
 
 * With the reference held off, the zero-state copy's amplifier nodes float at the operating point,

@@ -10,7 +10,7 @@ rref vrsrc vref 1k
 * POWER-DOWN PULSE
 * PD rises in 1 us at 2 us and falls in 1 us tpd later, driven through 1 kOhm. VOUT is
 * discharged within about 3 us, so a tpd of 50 us wakes from the powered-down state. The run
-* ends at 160 us, at least 100 us after PD falls.
+* ends 110 us after PD rose, 107 us after it falls.
 vpdsrc pdsrc 0 pwl(0 0 2u 0 3u {vdd} {2u + tpd} {vdd} {3u + tpd} 0)
 rpd pdsrc pd 1k
 
@@ -24,12 +24,13 @@ ccol vout 0 {ccol}
 * Operating point from a 1 ms transient from rest in 100 ns steps, VIN held at its supply by
 * .ic, without Newton or stepping (design notes, operating points at VIN 3.0 V).
 .ic v(vin)={vdd}
+.csparam tstop={tpd + 110u}
 .control
 optran 0 0 0 100n 1m 0
 save v(vout) v(pd)
 * The step is capped at 10 ns, because PD's falling edge stopped runs at 5 mA with a
 * timestep too small.
-tran 50n 160u 0 10n
+tran 50n $&tstop 0 10n
 wrdata wakeup.txt v(vout) v(pd)
 .endc
 .end

@@ -17,8 +17,8 @@ T {4 uA at VSG near 0.9 V} 90 -420 0 1 0.2 0.2 {}
 T {matched to MP1} 520 -420 0 0 0.2 0.2 {}
 T {W/L of 100 keeps 4 uA near
 weak inversion, 20 um fingers} 90 -60 0 1 0.2 0.2 {}
-T {K = 8 with MN2B, split because
-the pcell takes at most 100 fingers} 200 20 0 0 0.2 0.2 {}
+T {K = 8 with MN2B, 40 fingers each,
+one in each row of the drawn array} 200 20 0 0 0.2 0.2 {}
 T {matched to MN2A} 680 -20 0 0 0.2 0.2 {}
 T {PTAT drop of about 60 mV
 sets 4 uA at tt} 525 360 0 1 0.2 0.2 {}

@@ -72,9 +72,11 @@ The first start-up bench ramped VREF together with VIN, and the output peaked at
 high. With VREF already present, as a reference from elsewhere on the chip would be, the
 output follows VIN once it passes 2.496 V and peaks 442 to 492 mV high at tt and fast with
 50 uA (54 mV at slow with 5 mA). A VIN step from 2.3 V to 3.0 V in 1 us gives about 450 mV.
-The cause is the supply rejection above the crossover, 1.5 to 5 dB at 100 kHz: Cc holds the
-gate to VOUT rather than to VIN, and the OTA's 10 uA slews the 29 pF of Cc at about 0.3 V/us,
-no faster than the 10 us ramp. The locked start-up rows are still met, because the output
+The cause is the supply rejection above the crossover, 1.5 to 5 dB at 100 kHz. This note first
+said that Cc holds the gate to VOUT rather than to VIN. The mechanism is the other way round
+(supply rejection at 100 kHz, below): GATE follows VIN, and the current that Cc then needs must
+come from the OTA, whose 10 uA slews the 29 pF of Cc at about 0.3 V/us, no faster than the
+10 us ramp. The locked start-up rows are still met, because the output
 settles within 35 us. Three changes were tried in scratch runs of the start-up bench with VREF
 present, at tt and fast with 50 uA and 100 pF:
 
@@ -121,9 +123,22 @@ are unchanged. From ``signoff sim`` of the reg bench on the schematic, the tail 
 Supply rejection at 100 kHz
 ---------------------------
 
-Above the crossover Cc holds GATE to VOUT, so the pass device sees the whole supply ripple
-as VSG and the loop has no gain left to fight it. Reaching 20 dB at 100 kHz and 5 mA needs a
-loop gain of about ten there, which is a crossover near 1 MHz at 5 mA. The output pole at
+This note first read: above the crossover Cc holds GATE to VOUT, so the pass device sees the
+whole supply ripple as VSG and the loop has no gain left to fight it. That diagnosis was wrong.
+Above about 1 kHz the loop holds VSG nearly constant, so GATE follows VIN: on the schematic at
+5 mA, GATE/VIN is 1.008 at 100 kHz and VSG/VIN 0.010 (review runs of the psrr bench, 1.007 to
+1.015 at 5 mA and 1.07 to 1.08 at 50 uA over the corners). Cc then carries s*Cc*vin into VOUT,
+and only the OTA can return that current to GATE, by letting FB carry an error, so::
+
+    vout/vin = sCc / (sCc + Gm*beta) = 1 / (1 + T)
+
+at every load, gds and column load below the output pole (tt, 5 mA: |1 + 1.17 at -100 deg|
+gives 2.9 dB, as measured). A longer pass device (3840/2 um gave 2.90 dB against 2.98 dB at
+tt) and a 10 pF capacitor from GATE to VIN (2.96 dB) leave it unchanged, as the formula says.
+Reaching 20 dB at 100 kHz and 5 mA therefore needs either a loop gain of about ten there,
+which is a crossover near 1 MHz at 5 mA, or the current s*Cc*vin delivered to GATE from
+elsewhere (supply-ripple feedforward, below). The attempts of this note and the next took the
+first way. The output pole at
 5 mA lies near 13 MHz, so the room is there. Three attempts were made, each from scratch runs
 of the psrr and loop benches on the schematic (``signoff sim``), first at tt and then at all
 three corners:
@@ -568,7 +583,7 @@ the load regulation at fast read 0.0037% against 3.8e-6% at tt. A longer PMOS (2
 leaked 3 nS, and an NWell on VIN, which raised VTP to 1.14 V, let OUT fall too far and made
 wake-up at slow 65 us. A source follower from VIN (gate X, source OUT) gave 66 us.
 
-MCL is now an NMOS diode from X to OUT (20/0.6, eight fingers, gate and drain on X). Its
+MCL is now an NMOS diode from X to OUT (20/0.6, four fingers, gate and drain on X). Its
 source sits on OUT at 1.2 V in regulation, so the body effect lifts VTN to 0.79 V at ff
 85 C and it leaks 28 fA. During the climb OUT falls towards VSS, VTN drops back to about
 0.5 V, and the diode caps X - OUT much as the PMOS did. Wake-up at slow (schematic) was 47.3,
@@ -581,3 +596,104 @@ point stopped at slow with a timestep too small in 500 ns steps, so it steps at 
 PD's falling edge stopped some 5 mA runs with a timestep too small on VIN, so the wake-up
 bench caps the step at 10 ns. The power-down current bench takes no rshunt, because its
 picoamps would add to the leakage it measures.
+
+Supply-ripple feedforward
+-------------------------
+
+Above about 1 kHz GATE follows VIN, and Cc needs the current s*Cc*vin to let it (supply
+rejection at 100 kHz, above). The feedforward delivers that current from a copy of the
+supply's slope, so the OTA no longer has to, and the loop itself is unchanged. A capacitor CX
+from VIN to a node S drives a common-gate NMOS buffer MC whose drain is GATE. A rise of VIN
+pushes s*CX*vin into S, MC then draws that much less from GATE, and GATE gains the current
+that Cc needs. Every new device sits in jial_pass beside Cc. The pass cell takes the core's
+NMOS bias line NB as a new port, and the core brings NB out on its Metal4 bus, extended to
+the core's edge and labelled (no device moved, and DRC, LVS and extraction were run again).
+
+We chose the common-gate form over a mirror (a PMOS diode on CX and a mirror of n times it
+into GATE). In a mirror the gm that sets the pole also sets the noise, and noise power into
+GATE grows as (n + 1) times the pole times Cc. A first cut of that form (n = 4, pole 1.7 MHz
+at tt) put about 295 nV/sqrt(Hz) at VOUT at 10 kHz against the 250 nV/sqrt(Hz) row. In the
+common-gate form the impedance of CX at S suppresses MC's own noise below the buffer's pole,
+so only the devices that carry its DC current reach GATE.
+
+The devices, with I_u the current of one NB unit (1.2, 2.0 and 3.7 uA at slow, tt and fast):
+
+=======  ==================================  ===================  ==========================
+device   size                                nets                 role
+=======  ==================================  ===================  ==========================
+CX       four 70 um cap_cmim units and one   S (top plates),      s*CX*vin into S
+         28 um unit, Cc plus 3.5%            VIN
+MC       NMOS 160/0.6 um, 16 fingers         GATE, VC, S          common-gate buffer
+MS       NMOS 4/10 um, 8 fingers             S, NF, VSS           sink, 8 I_u
+MSRC     PMOS 8/8 um, 8 fingers              GATE, PF, VIN        returns MS's current
+MNG      NMOS 8/4 um, one NB unit            PF, NB, VSS          reference I_u
+MPD      PMOS 8/8 um, diode                  PF                   PMOS line
+MPC      PMOS 8/8 um, 5 fingers              VC, PF, VIN          5 I_u into MVC and MNF
+MVC      NMOS 100/0.6 um, 10 fingers, diode  VC, NF               MC at 5/8 of its current
+MNF      NMOS 4/10 um, 5 fingers, diode      NF                   NMOS line for MS
+MSC      PMOS 8/1 um, NWell on S             S, NF, VSS           clamp on S
+MVPD     NMOS 1/0.6 um                       VC, PD, VSS          MC off in power-down
+=======  ==================================  ===================  ==========================
+
+The cancelling fraction is CX over the current to cancel, which is Cc plus the pass device's
+Cgd and GATE's wiring to VSS, 3 to 4% at 5 mA. A sweep of the trim unit's side from 20 to
+36 um moved the rejection at 100 kHz by less than 0.2 dB at slow and 0.7 dB at tt and fast,
+because the buffer's pole, not the ratio, bounds it there. 26 to 32 um gave the best
+rejection at 1 kHz at slow, and 28 um is used. MVC copies MC at the same current density, so S sits within 10 mV of NF and MS keeps
+VDS equal to its VGS at every corner. MNG's and MPD's errors and noise reach MSRC and MS
+alike and cancel in the difference at GATE. What is left goes into GATE and is absorbed by
+the OpAmp's injector: in a scratch run a 1 uA current forced into GATE moved VOUT by less
+than 10 uV at tt and slow, and the injector's share of its bound rose to 0.44 and 0.81. The
+own row ``injector_share`` holds the nominal share at every corner and load to 0.34, which is
+half the bound less 4 sigma of the balance's mismatch at slow (0.16 of the bound, from 300
+mismatch samples in the review's decks). The bias is off in power-down (NB at VSS), so the
+feedforward draws nothing there.
+
+The buffer's pole is gm of MC over CX plus the capacitance at S, about 1.7, 2.5 and 4 MHz at
+slow, tt and fast with 7 I_u in MS (the review's decks). The current is the trade. More current raises the pole and the slew rate
+at S, and it adds noise at GATE through MS, MSRC, MPC and MNF, with no change to the supply
+current of the core. These scratch runs (``signoff sim`` with the extracted core and the pass
+cell as a schematic) set the sizes:
+
+- Sinks and sources of NB units (8/4 and 4/4 um) with a separate PMOS generator at 4 I_u and
+  7 I_u in MS: 21.3 dB at 100 kHz at slow, but 257 nV/sqrt(Hz) at 10 kHz and 69 uV
+  integrated. MNG, seen at a ratio of 1.75, was a fifth of the noise.
+- The local lines of the table, with long 4/10 um NMOS and 8/8 um PMOS units and 7 I_u in MS:
+  21.7 dB at slow, 217.8 nV/sqrt(Hz) at 10 kHz and 61.3 uV, and 136 uA of supply current at
+  fast. MPC and MNF at 5 I_u are now the largest part of the added noise.
+- The same with 8 I_u in MS (the table): 22.3 dB at slow and 63.4 uV integrated.
+- rhigh degeneration of MS and MNF raised the integrated noise to 98 uV and cut the rejection
+  at slow to 15.9 dB. 16/8 um PMOS units lowered MSRC's saturation voltage but added 1.3 uV
+  of integrated noise; 8/10 um units left MSRC 1 uA short of MS at fast with no load.
+
+VIN less GATE is only 0.376 V at fast with no load, where the pass device is in weak
+inversion, and MSRC's VDSAT is about 0.39 V there, so it is 0.5 uA short of MS. That is 0.18
+of the injector's bound at fast, inside the share row.
+
+Two failures were met on the way:
+
+- Start-up settling at slow rose from 29.9 to 48.8 us. During the 10 us ramp CX pushes S up
+  faster than MS can pull it down (0.3 V/us times 33.5 pF is 10 uA against 8.6 uA), so S
+  followed VIN to 2.5 V and MC stayed off. After the ramp MS took 6 us to bring S back, while
+  MSRC's current held GATE up, and VOUT fell 0.33 V before it rose. The PMOS clamp MSC from S
+  to VSS with its gate on NF is off in regulation (its VSG is S less NF, about 10 mV, and it
+  leaks 23 pA) and holds S near NF plus 0.8 V during the ramp. Settling is now 42.7 us at
+  slow. The rest is the OpAmp's wind-up during the ramp, as before.
+- With the wider wire load on GATE (below) the rejection at slow fell from 21.7 to 21.6 dB,
+  short of the 22 dB aim, which is why MS grew from 7 to 8 I_u.
+
+The VIN step of 0.3 V in 1 us is a slew case for the buffer at slow. MC can give GATE at most
+its own DC current, 8 I_u, against 10 uA for the step's 0.3 V/us. Three attempts were made
+on the own stretch row of 50 mV, each checked against the noise rows at slow:
+
+- 9 I_u in MS: 42.8 mV, but 65.6 uV integrated against the 65 uV row. Not kept.
+- 8 I_u in MS, kept: 50.4 mV at slow and 50 uA, 45.2 mV at 5 mA.
+- 9 I_u with 6/10 um units in MS and MNF: 41.1 mV and 23.8 dB at slow, but 65.2 uV
+  integrated. Not kept.
+
+The row stays in ``signoff/pending`` with its best figure. The integrated noise from 10 Hz to
+100 kHz bounds it: the sink current that the slew needs at slow brings the noise at GATE up
+with it, and MPC and MNF, seen at their ratio of 1.6, already carry about two thirds of the
+added noise at 30 kHz.
+
+The model follows with a feedforward term into its gate node (Verilog-A model, below).

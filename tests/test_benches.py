@@ -9,7 +9,9 @@ ROOT = Path(__file__).resolve().parents[1]
 REPLICAS = [("sense_mn1", "jial_bias", "XMN1"),
             ("sense_tail", "jial_ota", "XM5"),
             ("sense_m4", "jial_ota", "XM4"),
-            ("sense_optail", "jial_opamp", "XM5")]
+            ("sense_optail", "jial_opamp", "XM5"),
+            ("sense_rd", "jial_opamp", "XRD"),
+            ("sense_injtail", "jial_opamp", "XM10")]
 
 
 def sizes(line):
@@ -35,10 +37,11 @@ def test_replica_matches_its_device(replica, cell, device):
     assert netlist.is_file(), "run make netlists first"
     original = [line for line in subckt_lines(netlist, cell) if line.split()[0] == device]
     copy = [line for line in subckt_lines(ROOT / "benches" / "sense.inc", replica)
-            if line.split()[0].lower() == "xm"]
+            if line.split()[0].lower() in ("xm", "xr")]
     assert len(original) == 1 and len(copy) == 1
     assert sizes(copy[0]) == sizes(original[0])
-    assert set(sizes(copy[0])) == {"w", "l", "ng"}
+    resistor = copy[0].split()[0].lower() == "xr"
+    assert set(sizes(copy[0])) == ({"w", "l"} if resistor else {"w", "l", "ng"})
 
 
 def test_subckt_lines_rejects_missing(tmp_path):
@@ -51,7 +54,8 @@ def test_subckt_lines_rejects_missing(tmp_path):
 
 def instance_lines(lines):
     """Instance and wire-load lines, lower case, with the subcircuit's port names as the bench's nodes."""
-    ports = {"VIN": "vin", "VSS": "0", "VREF": "vref", "VOUT": "vout", "FB": "fb", "GATE": "gate", "PD": "pd"}
+    ports = {"VIN": "vin", "VSS": "0", "VREF": "vref", "VOUT": "vout", "FB": "fb", "GATE": "gate", "PD": "pd",
+             "NB": "nb"}
     kept = []
     for line in lines:
         words = line.split()
@@ -64,7 +68,7 @@ def test_bench_regulator_is_jial_ldo():
     ldo = subckt_lines(ROOT / "spice" / "jial_ldo.spice", "jial_ldo")
     bench = (ROOT / "benches" / "regulator.inc").read_text().splitlines()
     assert instance_lines(bench) == instance_lines(ldo)
-    assert len(instance_lines(bench)) == 8
+    assert len(instance_lines(bench)) == 9
 
 
 def test_erramp_bench_takes_out_the_output_admittance(tmp_path):

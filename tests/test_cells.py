@@ -11,7 +11,7 @@ PORTS = {
     "jial_ota": "VIN:B VSS:B FB:I VREF:I MIR:B GATE:O NB:I PDN:I",
     "jial_opamp": "VIN:B VSS:B FB:I VREF:I MIR:B GATE:B NB:I PB:I",
     "jial_bias": "VIN:B VSS:B NB:O PB:O PD:I PDN:O",
-    "jial_pass": "VIN:B VOUT:B GATE:I PD:I VSS:B",
+    "jial_pass": "VIN:B VOUT:B GATE:I PD:I NB:I VSS:B",
     "jial_divider": "VOUT:B FB:O VSS:B",
     "jial_cout": "VOUT:B VSS:B",
 }
