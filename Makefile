@@ -7,8 +7,36 @@ NETLISTS := $(CELLS:%=build/%.spice) build/jial_core.spice
 GDS := build/gds/jial_core.gds
 MODEL := build/jial_ldo.osdi
 
-.PHONY: all deps netlists gds model test signoff tt crossings pictures datasheet sweeps clean
+.PHONY: all help deps netlists gds model test signoff tt crossings pictures datasheet sweeps clean
 all: netlists gds model
+
+# KIT
+# Every goal but these needs the kit, so a missing or wrong PDK_ROOT stops here in one line
+# rather than deep in xschem, KLayout or Magic.
+KITLESS_GOALS := help clean deps model datasheet $(MODEL)
+ifneq ($(filter-out $(KITLESS_GOALS),$(or $(MAKECMDGOALS),all)),)
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT is not set, and it must name the folder that holds ihp-sg13g2, the IHP SG13G2 kit)
+else ifeq ($(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech),)
+$(error PDK_ROOT is $(PDK_ROOT), which holds no ihp-sg13g2/libs.tech, and it must name the folder that holds the IHP SG13G2 kit)
+endif
+endif
+
+help:
+	@echo "make all        netlists, the core's GDS and the compiled model (the default)"
+	@echo "make netlists   the leaf cells' netlists from their schematics, and the core's for LVS"
+	@echo "make gds        the drawn core's GDS from layout/jial_core.py"
+	@echo "make model      the Verilog-A model compiled by OpenVAF"
+	@echo "make deps       NumPy, pytest and KLayout's module for $(PYTHON) where missing"
+	@echo "make test       pytest on the measurement code, after the netlists, the GDS and the model"
+	@echo "make tt         the reg bench at tt"
+	@echo "make signoff    both sign-off configurations, the drawn core and the regulator"
+	@echo "make crossings  the short benches at the crossings, into doc/crossings.csv"
+	@echo "make sweeps     the model fitted at tt and slow, its sweeps and its check, into doc/model_* (needs matplotlib)"
+	@echo "make pictures   the layout picture and the plots of the last sign-off run (needs matplotlib)"
+	@echo "make datasheet  the datasheet's tables from the sign-off runs' spec tables"
+	@echo "make clean      removes build/"
+	@echo "make help       this list"
 
 netlists: $(NETLISTS)
 
@@ -62,12 +90,16 @@ clean:
 crossings: deps netlists gds
 	benches/crossings.sh
 
-# load-step and supply-rejection sweeps on the model, fitted by the model bench at tt (needs matplotlib).
-# signoff sim exits non-zero for rows of other corners, so the bench's own parameter file is the test
-MODEL_RUN := build/signoff/jial.sim.model/spec/model/tt
+# load-step and supply-rejection sweeps on the model fitted at tt, and its check against the transistors
+# at tt and slow (needs matplotlib). signoff sim judges every model row at the one corner given, so its
+# status tells nothing of the fit. The bench writes params.json only when all its runs and fits
+# passed, into a folder emptied first, and jialmeas.sweeps fails without it.
+SWEEP_FITS := build/signoff/jial.sweeps
 sweeps: deps netlists gds model
-	signoff sim signoff/jial.toml model --corner tt || test -s $(MODEL_RUN)/params.json
-	$(PYTHON) -m jialmeas.sweeps $(MODEL_RUN)
+	@$(PYTHON) -c 'import matplotlib, numpy' 2> /dev/null || { echo "make sweeps needs matplotlib and numpy for $(PYTHON)"; exit 1; }
+	rm -rf $(SWEEP_FITS)
+	for corner in tt slow; do signoff sim signoff/jial.toml model --corner $$corner --out $(SWEEP_FITS)/$$corner || true; done
+	$(PYTHON) -m jialmeas.sweeps $(SWEEP_FITS)/tt/spec/model/tt $(SWEEP_FITS)/slow/spec/model/slow
 
 # the layout picture from the GDS, and the main curves from the last sign-off run (needs matplotlib)
 pictures: deps gds

@@ -8,6 +8,7 @@ BOLTZMANN_OVER_Q = 8.617333262e-5   # V/K
 F_GM_MAX = 300e3                    # Hz, top of the compound amplifier fit
 F_YO_LOW = 1e3                      # Hz, where the output resistance is read
 F_YO_HIGH = 100e3                   # Hz, where the output capacitance is read
+F_FF_BAND = (1e3, 100e3)            # Hz, band of the feedforward fit, up to the PSRR row's frequency
 FIT_TOLERANCE = 0.1                 # rms relative misfit allowed in a fit
 PASS_WEIGHTS = (3.0, 1.0, 0.3)      # current, gm and gds in the pass device fit
 
@@ -24,16 +25,27 @@ def _finite(name: str, *arrays) -> None:
 
 # COMPOUND AMPLIFIER
 
-def two_port(ia, va, ga, ib, vb, gb) -> tuple[np.ndarray, np.ndarray]:
-    """(Gm, Yo) of i = Gm v - Yo g from two runs a and b of the closed-loop amplifier."""
-    ia, va, ga, ib, vb, gb = (np.asarray(x, dtype=complex) for x in (ia, va, ga, ib, vb, gb))
-    _finite("two-port", ia, va, ga, ib, vb, gb)
-    det = va * gb - vb * ga
-    if np.any(np.abs(det) == 0):
-        raise ValueError("two-port: the two runs are not independent")
-    gm = (ia * gb - ib * ga) / det
-    yo = (ia * vb - ib * va) / det
-    return gm, yo
+def amplifier_port(runs) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
+    """(Gm, Yo, Ys) of i = Gm v - Yo g + Ys s from three runs (i, v, g, s) of the closed-loop amplifier.
+
+    v is its FB input, g its output GATE and s the supply VIN.
+    """
+    runs = [[np.asarray(x, dtype=complex) for x in run] for run in runs]
+    if len(runs) != 3 or any(len(run) != 4 for run in runs):
+        raise ValueError("amplifier port: needs three runs of current, FB, GATE and VIN")
+    vectors = [x for run in runs for x in run]
+    _finite("amplifier port", *vectors)
+    if any(x.shape != vectors[0].shape for x in vectors):
+        raise ValueError("amplifier port: the runs differ in length")
+    drives = np.stack([np.stack([v, -g, s], axis=-1) for _, v, g, s in runs], axis=-2)
+    currents = np.stack([run[0] for run in runs], axis=-1)
+
+    # judge the runs' independence with every drive on the same scale
+    scale = np.max(np.abs(drives), axis=-2, keepdims=True)
+    if np.any(scale == 0) or np.any(np.linalg.cond(drives / scale) > 1e9):
+        raise ValueError("amplifier port: the three runs are not independent")
+    solved = np.linalg.solve(drives, currents[..., None])[..., 0]
+    return solved[:, 0], solved[:, 1], solved[:, 2]
 
 
 def _least_squares(residual, guess, iterations: int = 300) -> tuple[np.ndarray, float]:
@@ -101,19 +113,27 @@ def compound_gm(f, gm, f_max: float = F_GM_MAX) -> dict[str, float]:
     return {"gm": g, "ratio": ratio, "fz": fz, "misfit": misfit}
 
 
-def output_admittance(f, yo, f_low: float = F_YO_LOW, f_high: float = F_YO_HIGH) -> dict[str, float]:
-    """Output resistance from Re(Yo) at f_low and capacitance from Im(Yo) at f_high."""
+def admittance(f, y, f_low: float = F_YO_LOW, f_high: float = F_YO_HIGH) -> tuple[float, float]:
+    """(conductance, capacitance) of an admittance y(f): Re(y) at f_low and Im(y) / omega at f_high."""
     f = np.asarray(f, dtype=float)
-    yo = np.asarray(yo, dtype=complex)
-    _finite("output admittance", f, yo)
+    y = np.asarray(y, dtype=complex)
+    _finite("admittance", f, y)
+    if f.shape != y.shape or len(f) < 2 or np.any(np.diff(f) <= 0):
+        raise ValueError("admittance: frequency and values differ in length, or the sweep does not rise")
     logf = np.log10(f)
     if not (logf[0] <= math.log10(f_low) and math.log10(f_high) <= logf[-1]):
-        raise ValueError("output admittance: the sweep does not cover the read points")
-    conductance = float(np.interp(math.log10(f_low), logf, yo.real))
-    susceptance = float(np.interp(math.log10(f_high), logf, yo.imag))
-    if conductance <= 0 or susceptance <= 0:
+        raise ValueError("admittance: the sweep does not cover the read points")
+    conductance = float(np.interp(math.log10(f_low), logf, y.real))
+    susceptance = float(np.interp(math.log10(f_high), logf, y.imag))
+    return conductance, susceptance / (2.0 * math.pi * f_high)
+
+
+def output_admittance(f, yo, f_low: float = F_YO_LOW, f_high: float = F_YO_HIGH) -> dict[str, float]:
+    """Output resistance from Re(Yo) at f_low and capacitance from Im(Yo) at f_high."""
+    conductance, capacitance = admittance(f, yo, f_low, f_high)
+    if conductance <= 0 or capacitance <= 0:
         raise ValueError("output admittance: not a positive conductance and capacitance")
-    return {"ro": 1.0 / conductance, "co": susceptance / (2.0 * math.pi * f_high)}
+    return {"ro": 1.0 / conductance, "co": capacitance}
 
 
 def amplifier_bounds(small: tuple[float, float], large: tuple[float, float],
@@ -149,6 +169,107 @@ def amplifier_bounds(small: tuple[float, float], large: tuple[float, float],
     if injector <= 0 or itail >= 0.5:
         raise ValueError("amplifier bounds: no positive tail and injector currents fit")
     return {"itail": itail, "iinj": injector}
+
+
+# ADMITTANCE AT GATE AND SUPPLY FEEDFORWARD
+
+def gate_admittance(output, supply, feedforward_g: float, feedforward_self, wire: float) -> dict[str, float]:
+    """ro, cvin, gvss and co of the model's GATE from the amplifier's and the feedforward's two-ports.
+
+    output and supply are the amplifier's Yo and Ys, and feedforward_self the feedforward's
+    admittance at GATE, each as (conductance, capacitance). feedforward_g is the feedforward's
+    conductance from VIN; its capacitive current is the model's cff term. What reaches GATE from
+    VIN is put between GATE and VIN, and the rest of each admittance between GATE and VSS.
+    """
+    values = [*output, *supply, feedforward_g, *feedforward_self, wire]
+    _finite("GATE admittance", np.array(values, dtype=float))
+    to_vin = supply[0] + feedforward_g
+    co = output[1] + feedforward_self[1] - supply[1] + wire
+    if not (to_vin > 0 and co > 0):
+        raise ValueError("GATE admittance: no positive conductance to VIN or capacitance to VSS")
+    return {"ro": 1.0 / to_vin, "cvin": float(supply[1]), "gvss": float(output[0] + feedforward_self[0] - to_vin),
+            "co": float(co)}
+
+
+def gate_loads(heavy: dict[str, float], light: dict[str, float], vsg_heavy: float, vsg_light: float,
+               vdd: float) -> dict[str, float]:
+    """The model's GATE conductances at heavy and light load, with the voltages where each holds.
+
+    heavy and light are gate_admittance's figures at the two loads, and vsg_heavy and vsg_light
+    the pass device's VSG there. Each conductance runs between its two values in the model, so
+    GATE keeps a positive conductance for any pair of them.
+    """
+    values = [heavy["ro"], light["ro"], heavy["gvss"], light["gvss"], vsg_heavy, vsg_light, vdd]
+    _finite("GATE conductances", np.array(values, dtype=float))
+    if not (0 < vsg_light < vsg_heavy < vdd):
+        raise ValueError("GATE conductances: VSG does not rise from light to heavy load within the supply")
+    if not min(1.0 / heavy["ro"], 1.0 / light["ro"]) + min(heavy["gvss"], light["gvss"]) > 0:
+        raise ValueError("GATE conductances: GATE's conductance can turn negative between the loads")
+    return {"ro": float(heavy["ro"]), "rol": float(light["ro"]), "gvss": float(heavy["gvss"]),
+            "gvssl": float(light["gvss"]), "vsgh": float(vsg_heavy), "vsgl": float(vsg_light),
+            "vgh": float(vdd - vsg_heavy), "vgl": float(vdd - vsg_light)}
+
+
+def fb_input(f, from_fb, from_vin, f0: float = F_YO_LOW) -> dict[str, float]:
+    """Capacitances of the amplifier's FB input at f0: to VSS, and from VIN.
+
+    from_fb and from_vin are the current out of the FB pin for 1 V on FB and for 1 V on VIN,
+    so a capacitance from VIN gives from_vin = j omega cfbvin and takes as much from from_fb.
+    """
+    _, from_vin_c = admittance(f, from_vin, f0, f0)
+    _, from_fb_c = admittance(f, from_fb, f0, f0)
+    cin = -from_fb_c - from_vin_c
+    if not cin > 0:
+        raise ValueError("FB input: no positive capacitance at the input")
+    return {"cfbvin": from_vin_c, "cin": cin}
+
+
+def feedforward(f, y, band: tuple[float, float] = F_FF_BAND, f_low: float = F_YO_LOW) -> dict[str, float]:
+    """cff and fff of y = g + j 2 pi f cff / (1 + j f / fff), the current into GATE for 1 V on VIN.
+
+    g is Re(y) at f_low less the pole's share there. It is taken off before the fit, which runs
+    on the complex logarithm of the rest within band, and the fit is run twice so that g loses
+    the pole's share found by the first.
+    """
+    f = np.asarray(f, dtype=float)
+    y = np.asarray(y, dtype=complex)
+    read, _ = admittance(f, y, f_low, f_low)
+    keep = (f >= band[0] * (1 - 1e-9)) & (f <= band[1] * (1 + 1e-9))
+    f, y = f[keep], y[keep]
+    if len(f) < 8:
+        raise ValueError(f"feedforward: {len(f)} points from {band[0]:g} to {band[1]:g} Hz, a fit needs 8")
+
+    def model(x, freq):
+        cff, fff = np.exp(x)
+        return 2j * np.pi * freq * cff / (1.0 + 1j * freq / fff)
+
+    conductance, x = read, None
+    for _ in range(2):
+        if x is not None:
+            conductance = read - float(model(x, f_low).real)
+        current = y - conductance
+        if np.any(current.imag <= 0):
+            raise ValueError("feedforward: the current into GATE does not lead VIN as a capacitor's does")
+
+        # start from the inverse, whose real part is 1 / (2 pi fff cff) and imaginary part -1 / (2 pi f cff)
+        inverse = 1.0 / current
+        cff0 = float(np.median(-1.0 / (2.0 * math.pi * f * inverse.imag)))
+        lag = float(np.median(inverse.real))
+        fff0 = 1.0 / (2.0 * math.pi * cff0 * lag) if lag > 0 else 10.0 * band[1]
+
+        def residual(trial):
+            error = np.log(model(trial, f) / current)
+            return np.concatenate([error.real, error.imag])
+
+        with np.errstate(all="ignore"):
+            x, _ = _least_squares(residual, [math.log(cff0), math.log(fff0)])
+            misfit = math.sqrt(float(np.mean(np.abs(model(x, f) / current - 1.0) ** 2)))
+        if not misfit <= FIT_TOLERANCE:
+            raise ValueError(f"feedforward: fit misses the data by {misfit:.0%} rms")
+    cff, fff = (float(v) for v in np.exp(x))
+    if fff > 1e3 * band[1]:
+        raise ValueError("feedforward: no pole shows within the band")
+    return {"cff": cff, "fff": fff, "g": conductance, "misfit": misfit}
 
 
 # PASS DEVICE
@@ -260,6 +381,16 @@ def divider(volts: float, current: float, tap: float) -> dict[str, float]:
 
 
 # MODEL AGAINST TRANSISTORS
+
+def worst_difference(model, reference) -> float:
+    """Largest |model - reference| over pairs in the same order, in the figures' own unit."""
+    model = np.asarray(model, dtype=float)
+    reference = np.asarray(reference, dtype=float)
+    _finite("difference", model, reference)
+    if model.shape != reference.shape:
+        raise ValueError("difference: model and reference differ in length")
+    return float(np.max(np.abs(model - reference)))
+
 
 def worst_error_pct(model, reference) -> float:
     """Largest |model - reference| / reference in %, over pairs in the same order."""
