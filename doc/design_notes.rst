@@ -451,47 +451,59 @@ Verilog-A model
 ---------------
 
 ``model/jial_ldo.va`` holds the regulator as its equations: the OTA's transconductance
-bounded by its tail current, its output resistance and capacitance at GATE, the OpAmp path
-as an integrator that leaks at fz / (1 + ratio), the injector bounded to iinj at GATE, an
-EKV-style pass device, Cc, the output capacitor and the divider. The model bench
+bounded by its tail current, the admittance at GATE, the OpAmp path as an integrator that
+leaks at fz / (1 + ratio), the injector bounded to iinj at GATE, an EKV-style pass device, Cc,
+the supply feedforward, the output capacitor and the divider. The model bench
 (``python3 -m jialmeas.model``, bench ``model``) simulates the blocks at each corner on the
 extracted core and fits every parameter from them:
 
-- Gm(f) of the compound amplifier in the closed regulator at 5 mA, taken as a two-port as in
-  the error amplifier bench but swept from 10 mHz, gives gm, ratio and fz. Its output
-  admittance gives ro (at 1 kHz) and the capacitance at GATE (at 100 kHz).
+- The compound amplifier in the closed regulator at 5 mA, driven in three runs at FB, at GATE
+  and at VIN and swept from 10 mHz, gives Gm(f) and so gm, ratio and fz, the admittance at
+  GATE (to VIN and to VSS), and the capacitance of FB's pin and its coupling to VIN. The
+  same runs at 50 uA give the conductances at light load; the model runs each conductance
+  linear between the GATE voltages of the two loads.
 - The core alone, with GATE held and FB stepped 0.6 V and 10 mV either side of VREF, gives
   the tail and injector bounds and the supply current.
-- The pass device without Cc (the MOS lines of jial_pass) at 50 uA, 500 uA and 5 mA with
-  its drain at 2.496 V gives kp, vth, n and lambda, and its gate capacitances. The Cc units
-  alone, jial_cout and jial_divider give cc, cout, rtop and rbot.
+- The pass device without Cc (XMP and the discharge device XMND) at 50 uA, 500 uA and 5 mA
+  with its drain at 2.496 V gives kp, vth, n and lambda, and its gate capacitances. Cc is
+  taken as the capacitors from GATE to VOUT, by their nets, since CX is a cap_cmim of the same
+  cell. Cc alone, jial_cout and jial_divider give cc, cout, rtop and rbot.
+- The feedforward alone (the rest of jial_pass), with the core supplying NB, GATE and VOUT
+  held and VIN driven, gives the current into GATE, which is fitted from 1 kHz to 100 kHz to
+  j*2*pi*f*cff / (1 + j*f/fff). The pass device's gate-to-source capacitance is not in this
+  run, because in the loop GATE follows VIN and it carries almost nothing (design review, F1).
 
 The bench then runs the Tian probe on the transistors and on the model at 50 uA and 5 mA
 with 0 and 100 pF of column load, and a 50 uA to 5 mA step with a 1 us edge on the model.
 The model takes the divider's top as an optional sixth port so that the probe can sit where
-the transistor bench puts it. From the model bench of the whole ``signoff run
-signoff/jial.toml`` with the 1920 um pass device and the NMOS wind-up clamp:
+the transistor bench puts it. It also runs the supply rejection at 5 mA on both and prints the
+larger difference at 1 kHz and 100 kHz (own row ``model_psrr``, at most 2 dB). From the model
+bench of run R (the whole ``signoff run signoff/jial.toml`` at commit 3a4a88a, with the
+feedforward):
 
-======  ===========  ===============  ===============  ==============
-corner  ugf error %  model ugf kHz    transistor kHz   undershoot mV
-======  ===========  ===============  ===============  ==============
-tt      0.24         114.5 to 116.5   114.2 to 116.8   239.9
-slow    1.58         79.7 to 81.2     80.7 to 81.0     257.4
-fast    0.34         164.5 to 171.1   164.0 to 171.3   219.3
-======  ===========  ===============  ===============  ==============
+======  ===========  ===============  ===============  ==============  ===========  ============
+corner  ugf error %  model ugf kHz    transistor kHz   undershoot mV   PSRR err dB  cff, fff
+======  ===========  ===============  ===============  ==============  ===========  ============
+tt      0.24         114.0 to 116.3   113.8 to 116.5   244.1           0.57         30.3 pF,
+                                                                                    1.63 MHz
+slow    0.19         80.6 to 81.0     80.5 to 80.8     261.2           0.80         33.4 pF,
+                                                                                    1.12 MHz
+fast    1.94         155.5 to 170.6   158.6 to 170.8   240.5           0.50         27.3 pF,
+                                                                                    2.43 MHz
+======  ===========  ===============  ===============  ==============  ===========  ============
 
-The bench takes about 30 s a corner with three ngspice runs at a time. With XCC4 left out of
-jial_pass (``tests/faults/cc_unit.patch``) the crossover at tt reads 149.2 to
-154.3 kHz in the whole sign-off run, outside the 70 to 130 kHz of ``model_ugf_tt``.
+The bench takes about 2.5 minutes at tt and 6 at slow with three ngspice runs at a time. With
+XCC4 left out of jial_pass (``tests/faults/cc_unit.patch``) the crossover at tt reads 148.4 to
+154.0 kHz in run R, outside the 70 to 130 kHz of ``model_ugf_tt``.
 
-``make sweeps`` runs the load-step and supply-rejection sweeps on the model fitted at tt and
-writes ``doc/model_loadstep.csv``, ``doc/model_psrr.csv`` and their pictures. The same step
-and the same PSRR run on the extracted regulator are compared in ``doc/model_check.csv``. At
-commit 4ae2812, with the 960 um pass device, the model's undershoot was 298.3 mV against
-300.5 mV, its overshoot 330.1 mV against 336.9 mV, its settling into 1% 12.6 us against
-12.1 us, and its PSRR 63.9 dB against 64.3 dB at 1 kHz and 3.04 dB against 2.99 dB at
-100 kHz. With 1920 um (commit 65b9091) the undershoot is 238.7 mV against 241.1 mV, the
-overshoot 270.7 mV against 276.5 mV and the settling 9.81 us against 9.80 us.
+``make sweeps`` fits the model at tt and at slow, runs its load-step and supply-rejection sweeps
+at tt into ``doc/model_loadstep.csv``, ``doc/model_psrr.csv`` and their pictures, and checks
+the model against the extracted regulator at both corners in ``doc/model_check.csv``: the
+PSRR at 1 kHz and 100 kHz at 50 uA and 5 mA within 2 dB, and the 50 uA to 5 mA step's
+undershoot, overshoot and settling within 10%. A figure outside its bound is marked missed and
+fails the target. @SWEEPS@ Earlier checks of the same
+kind, without bounds, read the undershoot within 2.4 mV at commit 65b9091 (1920 um pass
+device) and the PSRR within 0.4 dB at commit 4ae2812 (960 um).
 
 These problems were met on the way:
 
@@ -516,6 +528,25 @@ These problems were met on the way:
   output then sat 5 mV low for the whole 40 us, while the transistors came back through a
   30 mV overshoot. The path is now an integrator with a clamp at twice the injector's linear
   range, and its step follows the extracted regulator within 7 mV.
+
+- With only the feedforward term added, the model read 101.9 dB at 1 kHz at tt against
+  85.6 dB on the transistors. Near 90 dB the figure rests on small couplings, so the model
+  gained the admittance at GATE to VIN and to VSS, measured at 5 mA and 50 uA and run
+  linear between the two loads' GATE voltages, and FB's pin capacitance with its coupling to
+  VIN (about 9 fF, worth 1 dB at slow).
+- Those conductances first carried a current of their own at the operating point, and at
+  fast they put 4 uA of false DC current on GATE, which saturated the OpAmp path and read
+  51 dB. Their current is now zero at the 5 mA point, where only the conductances were
+  measured.
+- A fit of the feedforward from 10 kHz to 300 kHz put cff 0.34 pF low at slow, which cost
+  2 dB at 1 kHz. It is fitted from 1 kHz to 100 kHz after the low-frequency conductance is
+  taken off.
+- Newton fails on the model at 5 mA, and ngspice's short fallback left VOUT at 2.501 V with
+  the OpAmp path unsettled. The model decks now take their operating point from the same
+  1 ms transient as the transistor decks.
+- The settling comparison is fragile at slow, where the overshoot peaks within about 1 mV of
+  the 1% band's edge. In one fit the model peaked 2 mV lower and settled in 4.6 us against
+  12.6 us, although the two waveforms stayed within 5 mV of each other.
 
 The model does not include the bias restart time after PD falls. The undershoot stretch row
 read 326.5 mV at slow with the 960 um pass device, and the note on the load-step undershoot
@@ -667,8 +698,8 @@ cell as a schematic) set the sizes:
   of integrated noise; 8/10 um units left MSRC 1 uA short of MS at fast with no load.
 
 VIN less GATE is only 0.376 V at fast with no load, where the pass device is in weak
-inversion, and MSRC's VDSAT is about 0.39 V there, so it is 0.5 uA short of MS. That is 0.18
-of the injector's bound at fast, inside the share row.
+inversion, and MSRC's VDSAT is about 0.39 V there, so it falls short of MS. The injector's
+share of its bound is 0.200 there in run R, the most of any corner and load, inside the row.
 
 Two failures were met on the way:
 
@@ -695,5 +726,28 @@ The row stays in ``signoff/pending`` with its best figure. The integrated noise 
 100 kHz bounds it: the sink current that the slew needs at slow brings the noise at GATE up
 with it, and MPC and MNF, seen at their ratio of 1.6, already carry about two thirds of the
 added noise at 30 kHz.
+
+Run R (the whole ``signoff run signoff/jial.toml`` at commit 3a4a88a, extracted core, pass
+cell as a schematic) reads SIGNOFF PASS with both circuit faults caught:
+
+=====================================  ===========  ===========  ===========  ================
+figure                                 slow         tt           fast         before
+=====================================  ===========  ===========  ===========  ================
+PSRR at 100 kHz, 5 mA (dB)             22.31        26.79        31.71        1.6 to 5.1
+PSRR at 1 kHz, 5 mA (dB)               93.94        87.80        90.43        58.0 at least
+PSRR at 1 MHz, 5 mA (dB)               6.88         9.65         12.60        -0.20 at least
+supply current, no load (uA)           50.0         79.7         139.9        86.9 at fast
+noise at 10 kHz (nV/sqrt(Hz))          223.8        199.5        174.2        189.6 at most
+noise, 10 Hz to 100 kHz (uV)           63.4         63.4         62.5         50.3 at most
+injector share, most                   0.047        0.062        0.200        0.041 at most
+start-up settling (us)                 42.7         26.9         17.5         29.9 at most
+start-up overshoot (mV)                61.4         75.1         69.5         427 at most
+VIN step 3.0 to 3.3 V (mV)             50.4         28.9         18.8         244.7 at most
+wake-up (us)                           47.1         27.4         15.2         46.5 at most
+=====================================  ===========  ===========  ===========  ================
+
+The column "before" gives the worst over the corners of the last whole run of the build
+without the feedforward (the README at commit 1ef8440), and for the share a scratch run of the
+reg bench with the share's probe added to that build.
 
 The model follows with a feedforward term into its gate node (Verilog-A model, below).

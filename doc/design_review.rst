@@ -652,3 +652,156 @@ R is ``signoff run signoff/jial.toml`` at commit f0e0ffd, on the extracted core.
 crossover rows of the model stay as they were: they were to be split into one at 50 uA and
 one at 5 mA, since the switched Cc moved the crossover at 5 mA, and with the change not kept
 the single crossover budget near 100 kHz holds at every load again.
+
+Review of the supply-ripple feedforward
+---------------------------------------
+
+Two reviews this round, each by a reviewer who had no part in the plan. A reading of the
+signed-off build found the mechanism of the missing rejection and the faults of a first plan
+for its repair (C1 to C6). The plan of the common-gate feedforward (design notes,
+supply-ripple feedforward) was then given, with the specification alone, to a second
+reviewer, who worked it through with small ngspice decks of the kit's devices (an ideal
+source for one NB unit, GATE held at the pass device's VSG, 300 mismatch samples) and
+reported F1 to F8. No high fault was found in the second review. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 25 22
+
+   * - id
+     - severity
+     - failing case
+     - fix or reason for none
+     - test or run
+   * - C1
+     - high
+     - The earlier budget had Cc pin GATE to VOUT. On the schematic at 5 mA GATE/VIN is 1.008
+       at 100 kHz and VSG/VIN 0.010, so vout/vin = 1/(1 + T) at any gds: 2.90 dB with a
+       3840/2 um pass device against 2.98 dB at tt.
+     - s*Cc*vin delivered to GATE by the feedforward. The design notes state the corrected
+       mechanism where the old one stood.
+     - psrr_100k at every corner (R: 22.31 to 31.72 dB).
+   * - C2
+     - high
+     - A mirror feedforward (n = 4, pole 1.7 MHz at tt) puts about 295 nV/sqrt(Hz) at VOUT at
+       10 kHz against the 250 nV/sqrt(Hz) row.
+     - The common-gate form, whose own noise CX suppresses below its pole, with long 4/10 um
+       and 8/8 um DC devices on local lines whose generators cancel.
+     - noise_10k, noise_rms and iq_corners at every corner (R: 223.8 nV/sqrt(Hz) at 10 kHz, 63.4 uV integrated, 139.9 uA at fast).
+   * - C3
+     - high
+     - A source and sink of 10 NB units leave up to 1.37 uA at GATE at slow with mismatch,
+       past the injector's 1.22 uA bound, and the OTA then carries the rest.
+     - MSRC and MS copied from one local reference, so NB's and MNG's errors cancel;
+       systematic plus 4 sigma within half the bound.
+     - injector_share at every corner and load; offset_slow and vout_spread_slow, 40 samples
+       (R: share at most 0.200, offset sigma 0.820 mV and output band -6.36 to +6.80 mV at slow).
+   * - C4
+     - medium-high
+     - The 10 us ramp drives about 10 uA through CX against the OTA's 5.8 uA tail at slow.
+       With the first cut S followed VIN, MSRC held GATE up after the ramp, and settling took
+       48.8 us at slow.
+     - The clamp MSC holds S near NF plus 0.8 V during a fast edge and is off in regulation.
+     - startup_settle and recovery at every corner (R: settling at most 42.7 us, wake-up 47.1 us, recovery 35.4 us, all at slow); scratch run at ss, -20 C
+       and 3.3 V: 41.5 us.
+   * - C5
+     - high
+     - doc/model_check.csv marked a row "ok" with no bound, and model_ugf cannot see the
+       feedforward, so a model without the term would pass.
+     - The model's feedforward term; bounds on the model check; ``make sweeps`` fails on a
+       miss; the model bench prints its PSRR error.
+     - model.psrr_err_db at every corner (R: 0.50 to 0.80 dB); tests/test_model.py (a model
+       without the term fails the check); ``make sweeps``.
+   * - C6
+     - medium-high
+     - The Kelvin sense of the drawn top cell cannot be checked by LVS or extraction, and a
+       merged-finger netlist written by hand would keep the planted faults from the benches.
+     - Belongs to the drawing of the whole regulator, which comes next. The feedforward's
+       devices sit in jial_pass, so the core is not drawn again for them.
+     - Not in this step.
+   * - F1
+     - medium
+     - A fit of the model's term from a run with GATE and VOUT held and VIN driven counts the
+       pass device's gate-to-source capacitance (2.97 to 3.40 pF at 5 mA), which carries
+       almost nothing in the loop because GATE follows VIN, and at fast with no load MSRC's
+       triode conductance. The model's rejection would read 4 to 5 dB low at 100 kHz.
+     - The term is fitted from the feedforward's own devices, split from the pass device and
+       Cc by their nets, with GATE and VOUT held at the 5 mA operating point, so neither the
+       pass device's gate capacitance nor the light-load conductance is in it; cff carries
+       no mirror factor.
+     - model_psrr at every corner (R: 0.50 to 0.80 dB); doc/model_check.csv at 50 uA and
+       5 mA at tt and slow, every figure within its bound; a known-answer case of the fit
+       in tests/test_model.py.
+   * - F2
+     - medium
+     - Start-up, wake-up and recovery were budgeted at slow only; at ss, -20 C and 3.3 V the
+       ramp's 0.33 V/us drives 11.1 uA through CX against 8.9 uA in MS.
+     - The locked start-up rows and the own wake-up and recovery rows run at every corner.
+     - startup_settle, wakeup and recovery (R: settling at most 42.7 us, wake-up 47.1 us, recovery 35.4 us, all at slow); scratch start-up at ss, -20 C and
+       3.3 V: 40.6 to 41.5 us.
+   * - F3
+     - low
+     - MSRC is in triode at fast with no load (VIN less GATE 0.354 to 0.376 V against a
+       VDSAT of 0.39 V), so it sinks 0.88 uA less than MS in the review's deck, 0.24 of the
+       bound, 0.34 with 4 sigma.
+     - None taken. Three times wider PMOS units would cure it, but 16/8 um units already
+       added 1.3 uV to the integrated noise, whose row has about 1.6 uV to spare.
+     - injector_share at fast with no load (R: 0.200).
+   * - F4
+     - low
+     - The balance's 4 sigma is largest at slow (0.16 of the bound), not at fast, so a share
+       limit of 0.35 set from fast would allow 0.51 at slow.
+     - The share row's limit is 0.34 at every corner.
+     - injector_share.
+   * - F5
+     - low
+     - The plan's supply-current figures did not agree with its own unit counts, and it did
+       not say whether the feedforward draws current in power-down.
+     - Figures taken from one run. The bias is off in power-down, and the feedforward with
+       it.
+     - iq, iq_corners and pd_current (R: 79.7 uA at tt, at most 139.9 uA, at most 54.1 nA in power-down).
+   * - F6
+     - low
+     - In power-down S is held by leakage only and falls to 0.43 V at fast after 200 us,
+       so MC draws up to 29 pC from GATE on waking. A falling VIN in power-down pulls S
+       below VSS through its junctions, about 10 uA for a 10 us ramp-down.
+     - Wake-up after a long power-down is a row. The junction current is far below the
+       currents that trigger latch-up, so no fix is taken.
+     - long_pd_wakeup, 500 us of power-down at fast (R: 14.6 us).
+   * - F7
+     - low
+     - The plan's port list left out PD, which MVPD needs, and extending the NB bus changes
+       the drawn core.
+     - PD was a port of jial_pass already. The core's DRC, LVS and extraction were run again.
+     - ``signoff run signoff/jial_core.toml`` (R: SIGNOFF PASS).
+   * - F8
+     - low
+     - The rejection at 100 kHz at slow depends on the capacitance at S, which the pass
+       cell's schematic does not hold; the review estimated 0.8 dB per pF.
+     - S's wiring is estimated at 0.1 pF until the pass cell is drawn. A scratch run with
+       0.1 pF and 1 pF on S gave 22.28 and 22.04 dB at slow against 22.31 dB.
+     - psrr_100k after the pass cell is drawn.
+
+R is ``signoff run signoff/jial.toml`` at commit 3a4a88a, on the extracted core with the pass
+cell, divider and output capacitor as schematics. Also found sound in the second review:
+headroom of MC, MS, MPC and MSRC at slow (MSRC keeps 0.42 V), the balance in the dropout
+sweep to 2.3 V and after the VIN step from 2.3 V, the cancellation of MPD's and MNG's errors,
+MSC's leakage in regulation (at most 23 pA), no node that can latch, no new local loop of
+significant gain, and the noise at GATE (2.4 to 4.2 pA/sqrt(Hz) at 10 kHz).
+
+Repairs from the same reading of the signed-off build:
+
+- The design notes state the corrected mechanism where the old diagnosis stood (supply
+  rejection at 100 kHz; start-up and line-step overshoot), with the runs that show it.
+- The wire loads of jial_ldo were written for the 960 um pass device. GATE is now 300 fF,
+  PD 200 fF and the new NB 60 fF, with the working in spice/jial_ldo.spice, and the benches'
+  and the model bench's copies follow (tests/test_benches.py holds benches/regulator.inc equal
+  to jial_ldo).
+- The comment on MN2A in jial_bias gave a 100-finger cell limit for a device of two times 40
+  fingers, and the power-down note gave MCL eight fingers where the netlist has four. Both
+  are corrected.
+- A missing or wrong PDK_ROOT now stops every goal that needs the kit with one line naming
+  PDK_ROOT, ``make help`` lists the targets, ``make sweeps`` checks its imports first and writes
+  its files together at the end, and a failed model fit fails it (tests/test_make.py).
+- The README's wake-up and model figures and doc/model_check.csv came from runs before the
+  core's matching redraw. Every figure now comes from run R or from ``make sweeps`` after it.
