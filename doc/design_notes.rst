@@ -501,7 +501,10 @@ at tt into ``doc/model_loadstep.csv``, ``doc/model_psrr.csv`` and their pictures
 the model against the extracted regulator at both corners in ``doc/model_check.csv``: the
 PSRR at 1 kHz and 100 kHz at 50 uA and 5 mA within 2 dB, and the 50 uA to 5 mA step's
 undershoot, overshoot and settling within 10%. A figure outside its bound is marked missed and
-fails the target. @SWEEPS@ Earlier checks of the same
+fails the target. In ``make sweeps`` at commit abd59ab (the tree differed only in
+``doc/crossings.csv``, which ``make crossings`` was writing at the time) every figure is
+within its bound, the largest differences being 0.80 dB (PSRR at 1 kHz, slow, 5 mA) and 4.3%
+(settling at slow). Earlier checks of the same
 kind, without bounds, read the undershoot within 2.4 mV at commit 65b9091 (1920 um pass
 device) and the PSRR within 0.4 dB at commit 4ae2812 (960 um).
 

@@ -195,7 +195,8 @@ transistors' at every corner and its supply rejection within 0.80 dB at 1 kHz an
 (5 mA). `make sweeps` fits the model at tt and slow, runs its load-step and supply-rejection
 sweeps at tt, and checks it against the extracted regulator at both corners within bounds
 (PSRR within 2 dB at 50 uA and 5 mA, the load step within 10%); it fails on a miss.
-@SWEEPS_README@
+In `make sweeps` at commit abd59ab every figure of `doc/model_check.csv` is within its bound
+(at most 0.80 dB and 4.3% apart).
 
 ![Model load steps](doc/model_loadstep.png)
 
