@@ -662,7 +662,7 @@ model's crossover sits 1.9% below the transistors'.
 at both corners, with no column load, for the supply rejection at 50 uA and 5 mA and for the
 same 50 uA to 5 mA current step on both. The rejection must agree within 2 dB at 1 kHz and
 100 kHz, and the step's undershoot, overshoot and settling into 1% within 10% of the
-transistors'. A figure outside its bound fails the target. In the last ``make sweeps`` every
+transistors'. A figure outside its bound fails the target. In ``make sweeps`` at commit abd59ab every
 figure was within its bound:
 
 .. list-table::

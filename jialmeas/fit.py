@@ -382,23 +382,24 @@ def divider(volts: float, current: float, tap: float) -> dict[str, float]:
 
 # MODEL AGAINST TRANSISTORS
 
-def worst_difference(model, reference) -> float:
-    """Largest |model - reference| over pairs in the same order, in the figures' own unit."""
+def _pairs(name: str, model, reference) -> tuple[np.ndarray, np.ndarray]:
     model = np.asarray(model, dtype=float)
     reference = np.asarray(reference, dtype=float)
-    _finite("difference", model, reference)
+    _finite(name, model, reference)
     if model.shape != reference.shape:
-        raise ValueError("difference: model and reference differ in length")
+        raise ValueError(f"{name}: model and reference differ in length")
+    return model, reference
+
+
+def worst_difference(model, reference) -> float:
+    """Largest |model - reference| over pairs in the same order, in the figures' own unit."""
+    model, reference = _pairs("difference", model, reference)
     return float(np.max(np.abs(model - reference)))
 
 
 def worst_error_pct(model, reference) -> float:
     """Largest |model - reference| / reference in %, over pairs in the same order."""
-    model = np.asarray(model, dtype=float)
-    reference = np.asarray(reference, dtype=float)
-    _finite("error", model, reference)
-    if model.shape != reference.shape:
-        raise ValueError("error: model and reference differ in length")
+    model, reference = _pairs("error", model, reference)
     if np.any(reference <= 0):
         raise ValueError("error: a reference is not positive")
     return float(np.max(np.abs(model - reference) / reference) * 100.0)
