@@ -381,9 +381,9 @@ slow. R1 reads 0.0008 to 0.200, the most at fast with no load. There VIN less GA
 about 0.38 V, below MSRC's VDSAT of about 0.39 V, so MSRC returns about 0.5 uA less than MS
 sinks (design notes, section "Supply-ripple feedforward").
 
-Without mismatch VOUT reads 2.496 V at every corner and load (R1). On the build before the
-feedforward it also read 2.496 V at every crossing point of ``make crossings`` (commit
-9f9d8f8). The load and line regulation are at most 1.6e-5 % and 9.7e-5 %/V (R1, both fast), so
+Without mismatch VOUT reads 2.496 V at every corner and load (R1), and at every crossing
+point of ``make crossings`` on the same circuit (``doc/crossings.csv``, 781 figures, none
+missing, where PSRR at 100 kHz and 5 mA is 24.9 to 30.7 dB). The load and line regulation are at most 1.6e-5 % and 9.7e-5 %/V (R1, both fast), so
 neither adds to the spread.
 
 Output noise

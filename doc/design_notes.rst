@@ -749,6 +749,12 @@ VIN step 3.0 to 3.3 V (mV)             50.4         28.9         18.8         24
 wake-up (us)                           47.1         27.4         15.2         46.5 at most
 =====================================  ===========  ===========  ===========  ================
 
+``make crossings`` on the same circuit gives all 781 figures, none missing. Only two stretch
+rows miss there, PSRR at 1 MHz (8.3 to 12.4 dB) and the peak after leaving dropout (up to
+479 mV). PSRR at 100 kHz and 5 mA is 24.9 to 30.7 dB, the start-up overshoot at most 75.2 mV
+and start-up settling at most 32.8 us (fs, -20 C, 5 mA); the compound-zero entries are not
+judged there.
+
 The column "before" gives the worst over the corners of the last whole run of the build
 without the feedforward (the README at commit 1ef8440), and for the share a scratch run of the
 reg bench with the share's probe added to that build.

@@ -159,12 +159,13 @@ findings and their tests.
 
 `make crossings` runs the short benches on the extracted core at eleven process, supply,
 temperature and resistor crossings outside the signed-off corners and writes every figure to
-`doc/crossings.csv` (748 figures, none missing). Only stretch rows miss there: PSRR at
-100 kHz 2.4 to 4.9 dB and at 1 MHz -0.24 to -0.10 dB, the start-up overshoot up to 467 mV and
-the step's peak up to 479 mV. The compound-zero rows are judged only at the corner each
-names. The benches take their operating point from a 1 ms transient,
-because Newton does not converge on the extracted core at VIN 3.0 V; the sign-off command
-notes this for each bench, and the design notes give the check against Newton's solution.
+`doc/crossings.csv` (781 figures on the circuit of commit 3a4a88a, none missing). Only two stretch rows miss
+there: PSRR at 1 MHz (8.3 to 12.4 dB) and the peak after the step out of dropout (up to
+479 mV). PSRR at 100 kHz is 24.9 to 30.7 dB, the start-up overshoot at most 75.2 mV and
+start-up settling at most 32.8 us. The compound-zero rows are judged only at the corner each
+names. The benches take their operating point from a 1 ms transient, because Newton does not
+converge on the extracted core at VIN 3.0 V; the sign-off command notes this for each bench,
+and the design notes give the check against Newton's solution.
 
 ## Power-down
 
