@@ -10,7 +10,7 @@ rref vrsrc vref 1k
 * POWER-DOWN PULSE
 * PD rises in 1 us at 2 us and falls in 1 us tpd later, driven through 1 kOhm. VOUT is
 * discharged within about 3 us, so a tpd of 50 us wakes from the powered-down state. The run
-* ends 110 us after PD rose, 107 us after it falls.
+* ends at tpd plus 110 us, 107 us after PD has fallen.
 vpdsrc pdsrc 0 pwl(0 0 2u 0 3u {vdd} {2u + tpd} {vdd} {3u + tpd} 0)
 rpd pdsrc pd 1k
 
