@@ -439,8 +439,11 @@ Each entry is the larger of the runs with 0 and 100 pF of column load, which dif
 0.6 uV in the integral and 0.07 nV/sqrt(Hz) in the densities. The load moves the integral by
 about 2 uV, because the loop holds the pass device's own noise down and the error amplifier's
 noise reaches the output times 2.08 at any load. The datasheet maxima are 300 nV/sqrt(Hz) at
-1 kHz, 250 nV/sqrt(Hz) at 10 kHz and 65 uV rms. The integral is the tight one, 63.4 uV at the
-most (tt and slow, 50 uA, 100 pF), and it is what bounds the feedforward's current.
+1 kHz, 250 nV/sqrt(Hz) at 10 kHz and 65 uV rms. These maxima hold at the three sign-off corners
+only. At 85 C with typical or slow devices the integral from 10 Hz to 100 kHz exceeds 65 uV, and
+with slow devices the density at 10 kHz reaches 250 nV/sqrt(Hz). The integral is the tight one,
+63.4 uV at the most of the three corners (tt and slow, 50 uA, 100 pF), and it is what bounds the
+feedforward's current.
 
 At tt and 50 uA the spectrum falls as 1/f from 2.1 uV/sqrt(Hz) at 10 Hz to about
 181 nV/sqrt(Hz) at 3 kHz, rises again to about 212 nV/sqrt(Hz) near 20 kHz, and falls above
